@@ -1,0 +1,22 @@
+* Sense stage output devices
+.subckt sense_hp dp1 dp4 d3 va vss
+
+* HP1/HP4, four units each of HP2's total size, so both run at HP2's current density (I1 = 4 I2) and D3
+* sits near G. Eight gates on D3 against two on G give C_D3 >= 4 C_G (right-half-plane zero, DR7).
+* The n-well is at Va, not RSP: at up to 8 V of VSD the HV model's impact-ionisation current leaves by
+* the well, and from Va it is drawn through R_K like the channel current.
+XHP1a dp1 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
+XHP1b dp1 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
+XHP1c dp1 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
+XHP1d dp1 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
+XHP4a dp4 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
+XHP4b dp4 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
+XHP4c dp4 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
+XHP4d dp4 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
+
+* wire load estimate: D3 across the HP1/HP4 gates (~100 um of met1)
+Cw_d3 d3 vss 10f
+* wire load estimate: HP1 and HP4 drains to the cell edge (~50 um each)
+Cw_dp1 dp1 vss 5f
+Cw_dp4 dp4 vss 5f
+.ends sense_hp
