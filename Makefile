@@ -1,21 +1,28 @@
-# railsense: make targets. `make sim` runs the channel at typical and prints its figures;
-# `make test` is what CI runs (.ci/run): the figure scripts' tests, then signoff run on every
-# configuration in signoff/.
+# railsense
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps sim test pytest signoff
-# The Python packages the figure scripts and their tests import, installed when missing (a fresh machine).
+.PHONY: deps sim test pytest signoff layout layout-plots
+# Install the Python packages the scripts import, where missing
 deps:
 	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
+	@$(LAYOUT_PY) -c 'import klayout.db' 2>/dev/null || $(LAYOUT_PY) -m pip install -q klayout
 
-sim: deps
+LAYOUT_PY := $(or $(PYTHON_EXE),python3)
+
+sim: deps layout
 	signoff sim signoff/railsense.toml transfer --corner tt --samples 0
 
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 test: pytest signoff
+
+layout: deps
+	$(LAYOUT_PY) layout/core.py
+
+layout-plots: layout
+	klayout -zz -r layout/plot.py

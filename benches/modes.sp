@@ -16,7 +16,8 @@ Xdut  rsp rsn out ibias vdd 0 railsense
 Cout  out 0 2p
 * 1 in a mismatch sample, else 0: the live window depends on it.
 Vmm   mmflag 0 {MC_MM_SWITCH}
-.save v(out) v(mmflag)
+* Every node voltage (no currents): stress_figures.py finds the devices' terminals after the run.
+.save allv
 .control
 set num_threads=1
 tran 20n 160u 0 100n
@@ -73,6 +74,9 @@ else
     echo "startup_restart_us = $&s2"
     echo "out_zero_mv = $&zmv"
     echo "out_zero_pp_mv = $&ppmv"
+    set wr_singlescale
+    set wr_vecnames
+    wrdata modes_nodes.dat all
   end
 end
 .endc

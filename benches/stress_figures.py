@@ -1,4 +1,4 @@
-"""stress_figures: largest |Vgs| and |Vds| of every g5v0d10v5 device in the simulated netlist.
+"""stress_figures: largest |Vgs| and |Vds| of the HV and the 1.8 V devices in the simulated netlist.
 
     python3 benches/stress_figures.py STEM [STEM ...]
 
@@ -8,16 +8,17 @@ voltage (`set wr_singlescale`, `set wr_vecnames`, `wrdata STEM.dat all`), a head
 (`time`, then nodes as ngspice names them: `rsp`, `xdut.xsense.g`, ...) and one row a time point.
 
 It walks the hierarchy from the deck's top level, and finds each device whose model or subcircuit
-name holds `g5v0d10v5` (X or M cards), so it holds for extracted netlists too. Each terminal is
+name holds `g5v0d10v5` (HV) or `01v8` (1.8 V, lvt included), X or M cards, so it holds for extracted
+netlists too. Each terminal is
 mapped to its node's full ngspice name (ground `0`/`gnd` reads 0 V). An extractor may write drain
 and source either way round, so the source is taken at each instant as the physical one: the lower
 of the two ends for an nfet, the higher for a pfet (the model name says which). Then
   vgs = max over time of |Vg - Vsource|
   vds = max over time of |Vd - Vs|
-over every device and every STEM. Prints vgs_max_v and vds_max_v (V), and the extra hv_devices
-(their number); the worst devices go to stdout as comment lines. On a file it cannot read, no
-device found, or a terminal it cannot map to a saved node, it prints one line on stderr, no
-figure, and exits 1.
+over every device of a class and every STEM. Prints vgs_max_v and vds_max_v (HV), lv_vgs_max_v and
+lv_vds_max_v (1.8 V), in V, and the extras hv_devices and lv_devices (their numbers); the worst
+devices go to stdout as comment lines. On a file it cannot read, no device of either class found,
+or a terminal it cannot map to a saved node, it prints one line on stderr, no figure, and exits 1.
 """
 import os
 import re
@@ -25,7 +26,7 @@ import sys
 
 import numpy as np
 
-HV = re.compile(r"g5v0d10v5", re.I)
+CLASSES = {"hv": re.compile(r"g5v0d10v5", re.I), "lv": re.compile(r"01v8", re.I)}
 GROUND = {"0", "gnd"}
 
 
@@ -101,8 +102,16 @@ def nodes_and_name(line):
     return [w.lower() for w in plain[:-1]], plain[-1].lower() if plain else ""
 
 
+def device_class(name):
+    """hv, lv, or None for a model or subcircuit name."""
+    for kind, pattern in CLASSES.items():
+        if pattern.search(name):
+            return kind
+    return None
+
+
 def devices(top, subckts):
-    """(instance path, model name, [d, g, s] full node names) of every g5v0d10v5 device under the top level."""
+    """(class, instance path, model name, [d, g, s] full node names) of every HV or 1.8 V device under the top level."""
     found = []
 
     def walk(cards, prefix, where):
@@ -116,10 +125,11 @@ def devices(top, subckts):
             if kind == "x":
                 nodes, name = nodes_and_name(line)
                 inst = prefix + line.split()[0].lower()
-                if HV.search(name):
+                kind_of = device_class(name)
+                if kind_of:
                     if len(nodes) < 3:
                         fail(f"{inst} ({name}) has fewer than three terminals")
-                    found.append((inst, name, [full(n) for n in nodes[:3]]))
+                    found.append((kind_of, inst, name, [full(n) for n in nodes[:3]]))
                 elif name in subckts:
                     ports, inner = subckts[name]
                     if len(ports) != len(nodes):
@@ -127,8 +137,9 @@ def devices(top, subckts):
                     walk(inner, inst + ".", {p: full(n) for p, n in zip(ports, nodes)})
             elif kind == "m":
                 words = [w for w in line.split() if "=" not in w]
-                if len(words) >= 6 and HV.search(words[5]):
-                    found.append((prefix + words[0].lower(), words[5].lower(), [full(n.lower()) for n in words[1:4]]))
+                if len(words) >= 6 and device_class(words[5]):
+                    found.append((device_class(words[5]), prefix + words[0].lower(), words[5].lower(),
+                                  [full(n.lower()) for n in words[1:4]]))
 
     walk(top, "", {})
     return found
@@ -165,35 +176,36 @@ def main(stems):
         fail("SIGNOFF_DIR is not set")
     top, subckts = parse(read_lines(os.path.join(run_dir, "run.sp")))
     found = devices(top, subckts)
-    if not found:
-        fail("no g5v0d10v5 device in the simulated netlist")
+    for kind, label in (("hv", "g5v0d10v5"), ("lv", "01v8")):
+        if not any(f[0] == kind for f in found):
+            fail(f"no {label} device in the simulated netlist")
     is_n = {}
-    for inst, model, _ in found:
+    for _, inst, model, _ in found:
         if ("nfet" in model) == ("pfet" in model):
             fail(f"{inst}: can't tell nfet from pfet by its model name {model}")
         is_n[inst] = "nfet" in model
-    worst_gs, worst_ds = (0.0, ""), (0.0, "")
+    worst = {(kind, term): (0.0, "") for kind in CLASSES for term in ("gs", "ds")}
     for stem in stems:
+        print(f"# reading {stem}.dat", flush=True)
         cols = read_wave(os.path.join(run_dir, stem + ".dat"))
         zero = np.zeros_like(next(iter(cols.values())))
-        for inst, model, terms in found:
+        for kind, inst, model, terms in found:
             missing = [n for n in terms if n != "0" and n not in cols]
             if missing:
                 fail(f"{stem}.dat has no node {missing[0]} ({inst})")
             d, g, s = (zero if n == "0" else cols[n] for n in terms)
             source = np.minimum(d, s) if is_n[inst] else np.maximum(d, s)
-            vgs = float(np.max(np.abs(g - source)))
-            vds = float(np.max(np.abs(d - s)))
-            if vgs > worst_gs[0]:
-                worst_gs = (vgs, f"{inst} in {stem}")
-            if vds > worst_ds[0]:
-                worst_ds = (vds, f"{inst} in {stem}")
-    print(f"# worst |Vgs| {worst_gs[0]:.4f} V: {worst_gs[1]}")
-    print(f"# worst |Vds| {worst_ds[0]:.4f} V: {worst_ds[1]}")
-    print(f"vgs_max_v = {worst_gs[0]:.4f}")
-    print(f"vds_max_v = {worst_ds[0]:.4f}")
-    print(f"hv_devices = {len(found)}")
-
+            for term, value in (("gs", np.max(np.abs(g - source))), ("ds", np.max(np.abs(d - s)))):
+                if value > worst[kind, term][0]:
+                    worst[kind, term] = (float(value), f"{inst} in {stem}")
+    for (kind, term), (value, where) in worst.items():
+        print(f"# worst {kind} |V{term}| {value:.4f} V: {where}")
+    print(f"vgs_max_v = {worst['hv', 'gs'][0]:.4f}")
+    print(f"vds_max_v = {worst['hv', 'ds'][0]:.4f}")
+    print(f"lv_vgs_max_v = {worst['lv', 'gs'][0]:.4f}")
+    print(f"lv_vds_max_v = {worst['lv', 'ds'][0]:.4f}")
+    print(f"hv_devices = {sum(f[0] == 'hv' for f in found)}")
+    print(f"lv_devices = {sum(f[0] == 'lv' for f in found)}")
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -29,7 +29,4 @@ XRL10 nl9   vss vss sky130_fd_pr__res_high_po w=2.85 l=20.7
 * Dummies at both ends of the row
 XRD1 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=20.7
 XRD2 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=20.7
-
-* wire load estimate: VLOAD from the row to the cell edge (~40 um of met1)
-Cw_vload vload vss 4f
 .ends rarray

@@ -1,5 +1,5 @@
 * Sense stage core
-.subckt sense_core rsp va rsn d3 dp1 dp4 iout vcasn vsu vss
+.subckt sense_core rsp va rsn d3 dp1 dp4 iout vcasn vsu vfl vss
 
 * Offset pair HP2/HP3, two units each (ABBA in the layout), 420 um2 a device for 2.5 mV 3-sigma at
 * 12 mV.um. L=20, the kit's longest: W/L ~1 keeps them in weak inversion at 0.4..2.7 uA.
@@ -19,9 +19,14 @@ XHN4b dp4 vcasn iout vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=
 XHN4c dp4 vcasn iout vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XHN4d dp4 vcasn iout vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 * HN2 and HN3 each sit in an isolated p-well with the body at the source, so their impact-ionisation
-* current returns into MN2/MN3 instead of leaving unequally by the substrate.
+* current returns into MN2/MN3 instead of leaving unequally by the substrate. The deep n-well is tied
+* to VCASN (DR9), which is low while VDD is absent.
 XHN2  g   vcasn n2   n2  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XHN3  d3  vcasn n3   n3  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+* 0.2 pF on n2 and n3: the 9 V/us rail ramp on G and D3 couples into them through HN2/HN3's drain
+* junctions (~2 fF), which lifted MN2/MN3's drains to 2.8 V with only the floor sinks to hold them.
+XCN2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Ratio mirror MN1:MN2:MN3 = 4:1:1 sets m = 4; MNK (4) copies I1 for the start-up.
 * Unit W=4 L=16: the I2/I3 match is the larger offset term, ~0.6 mV sigma at the shunt at this area.
@@ -35,6 +40,16 @@ XMNKa vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps
 XMNKb vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNKc vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNKd vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Floor sinks, 4:1:1 beside MN1:MN2:MN3 and none under HN4, so HP1..HP3 never run below 4, 1 and 1
+* units of 50 nA and the loop keeps its gain at zero current; the ratio m is unchanged, so I4 = (4/9) I_RK
+* still holds. At zero current they hold HN2/HN3 on, which keeps n2/n3 below the 01v8 rating.
+XMF1a m1 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+XMF1b m1 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+XMF1c m1 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+XMF1d m1 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+XMF2  n2 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+XMF3  n3 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 
 * Va-D3 clamp (DR4), in its own n-well at Va: ~0.45 V each at the 1.3 V operating point (pA),
 * 3.5..4 V across the stack in overload.

@@ -13,10 +13,4 @@ XHP4a dp4 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 
 XHP4b dp4 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
 XHP4c dp4 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
 XHP4d dp4 d3 va va sky130_fd_pr__pfet_g5v0d10v5 w=21 l=20 ad=10.5 as=10.5 pd=43 ps=43
-
-* wire load estimate: D3 across the HP1/HP4 gates (~100 um of met1)
-Cw_d3 d3 vss 10f
-* wire load estimate: HP1 and HP4 drains to the cell edge (~50 um each)
-Cw_dp1 dp1 vss 5f
-Cw_dp4 dp4 vss 5f
 .ends sense_hp

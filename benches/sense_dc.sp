@@ -1,0 +1,60 @@
+railsense sense_dc: the sense stage alone, I4 against (4/9) I_RK over 0.44..2.2 A
+.include ../ip/sense.spice
+.include ../ip/bias.spice
+* Rail through its source impedance; shunt exact; the load a current sink with 1 us edges.
+Vrail rail0 0 {vrail}
+Rsrc  rail0 rsp 20m
+Rsh   rsp rsn 25m
+Iload rsn 0 PWL(0 0.44 100u 0.44 101u 2.2 150u 2.2)
+Vvdd  vdd0 0 {vdd}
+Rvdd  vdd0 vdd 1
+Ibias vdd ibias 1u
+Rib   ibias 0 50meg
+Cib   ibias 0 1p
+Xbias ibias rsp vcasn vsu vfl vbp vcasp vcasn_lv vdd 0 bias
+Xdut  rsp rk va vaf rsn iout vcasn vsu vfl 0 sense
+* R_K of the array's units (two series pairs in parallel), metered; the strap to the force pin.
+Vmk   rk rk1 0
+XRK1  rk1 ka 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
+XRK2  ka  va 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
+XRK3  rk1 kb 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
+XRK4  kb  va 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
+RVF   va vaf sky130_fd_pr__res_generic_m1 w=2 l=4
+* IOUT into a twin of MN1, metered.
+Vmo   iout io1 0
+XMI1  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
+XMI2  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
+XMI3  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
+XMI4  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
+* The buffer's and mirror's bias lines, loaded as in the channel.
+Rbp   vbp vdd 10meg
+Rcp   vcasp vdd 10meg
+Rcn   vcasn_lv 0 10meg
+.save i(vmk) i(vmo) v(rk) v(va) v(rsp) v(rsn)
+.control
+set num_threads=1
+tran 100n 150u
+let vk = v(rk) - v(va)
+* Each level: the mean over the last 5 us of its dwell.
+meas tran ik1 avg i(vmk) from=95u to=100u
+meas tran io1 avg i(vmo) from=95u to=100u
+meas tran vk1 avg vk from=95u to=100u
+meas tran ik2 avg i(vmk) from=145u to=150u
+meas tran io2 avg i(vmo) from=145u to=150u
+meas tran vk2 avg vk from=145u to=150u
+* Live check: I4 within 25 % of (4/9) Vshunt / R_K at 2.2 A, or no figure.
+let rk = (vk2 - vk1) / (ik2 - ik1)
+let ideal = 4 / 9 * 0.025 / rk
+let slope = (io2 - io1) / 1.76
+if abs(slope / ideal - 1) gt 0.25 or io2 lt 1e-7
+  echo "sense_dc: the stage does not run, I4 slope $&slope A/A against $&ideal A/A, no figure"
+else
+  let err = 100 * (slope / ideal - 1)
+  let ratio = (io2 - io1) / (ik2 - ik1)
+  let rerr = 100 * (ratio * 9 / 4 - 1)
+  echo "gain_err_pct = $&err"
+  echo "ratio_err_pct = $&rerr"
+  echo "rk_ohm = $&rk"
+end
+.endc
+.end

@@ -82,3 +82,15 @@ after VDD 27.3 us, restart 29.4 us, ramp start-up 17.6 us at 125 C: no better; k
 Next: a fixed floor under I2 and I3 (a matched pair of sinks from IBIAS under HN2/HN3) would keep the
 pair's gm and D3's drive at zero current (offset cost ~I0 R_K, 0.5 mV at 0.2 uA), but it needs a bias
 line into sense, a port the architecture does not list; open in signoff/pending.
+
+### sense_hp DRC: wide-metal spacing at the d3 line (signoff drc, sense_hp layout)
+KLayout m2.3ab (2) and Magic met2.3b (58): 0.245 um between the d3 metal2 line and the 4 um source
+and drain buses over the HP1/HP4 rows. Cause: metal2 wider than 3 um needs 0.28 um to its neighbours,
+not the 0.14 um of narrow metal2. Fix: d3 line moved 0.1 um left (0.345 um); clean in both decks.
+
+### Resistance extraction of rarray crashed Magic (signoff extract, rarray, parasitics = "rc", scratch)
+Tried to read the R_K route resistance from an rc extraction: Magic exited with -11. Cause: Magic's
+resistance extraction fails on a cell with no MOS (signoff help drawn says so). Fix: none; rarray stays
+at "c", and the route resistances are estimated from the drawn geometry by hand: about 0.8 Ohm in
+series with R_K (-0.03 %) against about 10 Ohm of links and the vload stub in R_L (+0.04 %), so the
+ratio moves by about +0.01 %.
