@@ -17,7 +17,7 @@ pytest: deps
 	python3 -m pytest -q tests
 
 signoff: deps layout
-	@set -e; for c in $(CONFIGS); do signoff run $$c; done
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 test: pytest signoff
 

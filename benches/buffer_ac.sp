@@ -10,7 +10,7 @@ Rvdd  vdd0 vdd 1
 Ibias vdd ibias 1u
 Rib   ibias 0 50meg
 Cib   ibias 0 1p
-Xbias ibias rsp vcasn vsu vfl vbp vcasp vcasn_lv vdd 0 bias
+Xbias ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
 * vsu's load in the channel is the sense stage's MK0 diode (0.2 uA): a 1 MOhm stand-in keeps it defined.
 Rsu   vsu 0 1meg
 * INP at 0.275 V (VLOAD at 1.1 A) through R_L's 25 kOhm.

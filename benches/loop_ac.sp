@@ -14,14 +14,14 @@ Rvdd  vdd0 vdd 1
 Ibias vdd ibias 1u
 Rib   ibias 0 50meg
 Cib   ibias 0 1p
-Xcore   rsp vas rsns d3x dp1 dp4 ioc vcasn vsu vfl 0 sense_core
+Xcore   rsp vas rsns d3x dp1 dp4 ioc vcasn vsu 0 sense_core
 Vi      d3y d3x dc 0 ac 1
 Ii      0 d3x dc 0 ac 0
 Xhp     dp1 dp4 d3y vafs 0 sense_hp
 Xwire   rsp rk va vas vaf vafs rsn rsns iout ioc vcasn 0 sense_wiring
 Xrarray rk va vaf vload 0 rarray
 Xmirror iout vload vcasp vcasn_lv vdd 0 outmirror
-Xbias   ibias rsp vcasn vsu vfl vbp vcasp vcasn_lv vdd 0 bias
+Xbias   ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
 Xbuffer vload out vbp vdd 0 buffer
 Cout  out 0 2p
 * The closed channel beside it, on its own rail, shunt, load and IBIAS (VDD shared): the broken loop must

@@ -11,8 +11,8 @@ Rvdd  vdd0 vdd 1
 Ibias vdd ibias 1u
 Rib   ibias 0 50meg
 Cib   ibias 0 1p
-Xbias ibias rsp vcasn vsu vfl vbp vcasp vcasn_lv vdd 0 bias
-Xdut  rsp rk va vaf rsn iout vcasn vsu vfl 0 sense
+Xbias ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
+Xdut  rsp rk va vaf rsn iout vcasn vsu 0 sense
 * R_K of the array's units (two series pairs in parallel), metered; the strap to the force pin.
 Vmk   rk rk1 0
 XRK1  rk1 ka 0 sky130_fd_pr__res_high_po w=2.85 l=20.7

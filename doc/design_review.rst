@@ -1,24 +1,174 @@
-Design review cases held for the plan
-=====================================
+Design review
+=============
 
-Cases from the second review of the plan ("Cases from a second review of the plan") that held, in
-the project's own words, with where each is handled.
+The plan was reviewed twice before design work, by reviewers who had no part in it and read only the
+requirements and the plan, and the changes to the sense stage made while closing corners were
+reviewed once more the same way (the requirements, the plan and the netlists). This page keeps each
+finding with its failing case, its severity, the fix or the reason for none, the run or test that
+covers it, and its status now.
 
-1. Live check against the offset samples
-----------------------------------------
-A live window of 5 % of full scale (55 mV at OUT, 2.75 mV at the shunt) would reject live mismatch
-samples of a design that meets the 4.5 mV 3-sigma offset row, and dropping them would cut the spread
-short. The transfer figure script now applies 5 % of full scale only to a nominal run and 25 % of
-full scale at 1.1 A to a mismatch sample, so only a dead channel prints no figure; every live sample
-counts. Test cases: tests/cases/transfer/mismatch_large_offset (a live sample with a large offset
-prints its figures) and mismatch_dead (a dead sample prints none). All 30 samples of the offset
-run at tt print figures (3 sigma 2.94 mV against 4.5 mV, signoff run, schematic).
+Figures named "signoff run" come from one ``signoff run signoff/railsense.toml`` over tt, ss_cold
+and ff_hot, with the drawn leaves (rarray, sense_hp, sense_core) extracted and the output mirror,
+bias and buffer on their schematics; "sense run" and "rarray run" are the same for
+``signoff/sense.toml`` and ``signoff/rarray.toml``.
 
-2. Settling and start-up timed to the end-of-run value
-------------------------------------------------------
-The locked settling and start-up rows define the band around the output's own value at the end of
-the run; timing against the ideal 0.88 V step (or 0.5 V/A x I) misreads an allowed gain error. The
-timing figure script times both to the end-of-run value and uses the ideal values only for the
-validity checks the rows name: a step under 90 % of the ideal 0.88 V, and a start-up final value more
-than 3 % of full scale from 0.5 V/A x I, read as the run's length. Test cases: tests/cases/timing
-(up_exp, up_drift, ramp_near, ramp_off and others).
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - DR1
+     - The self-biased loop is off after every rail ramp; a constant start-up sink is either too
+       slow or too large for the accuracy.
+     - Fails start-up
+     - A kick into D3 switched off by a copy of I1; now 4:1 (0.8 uA), which stopped the
+       zero-current overshoot from firing again.
+     - Ramp start-up 12.1..21.5 us against 25 us at every corner and both temperatures (signoff
+       run). Start-up with VDD after the rail and the restart after reverse current miss their
+       project rows (signoff/pending). The kick's residual on D3 was last measured with the 15:1
+       kick (0.16 nA at ff_hot); the 4:1 kick is a quarter of its size and was not re-measured.
+   * - DR2
+     - VCASN cannot come from 1.62 V at ss, -40 C.
+     - Fails gain
+     - VCASN from a replica fed from RSP.
+     - Closed: gain -0.47 % and nonlinearity 0.063 % FS at ss_cold (signoff run).
+   * - DR3
+     - Too little VCASN margin at full scale; HP1/HP4 at unequal VSD.
+     - Fails nonlinearity
+     - Replica of HN1's and MN1's units; the output mirror's input is MN1's twin.
+     - Closed: nonlinearity 0.015..0.063 % FS (signoff run). HN1 keeps 0.33..0.53 V of VGS - Vth in
+       triode at 2.2 A over six corner crossings (review of the change, below).
+   * - DR4
+     - Overload puts the rail across HP1/HP4's gates.
+     - Fails stress
+     - Va-D3 clamp.
+     - Closed: 2.79 V and 8.05 V at 4.4 and 10 A, recovery 10.9 us (overload, signoff run).
+   * - DR5
+     - The output mirror exceeds its current budget.
+     - Eats budget
+     - NMOS 4:1 then PMOS 1:9.
+     - Closed: power 0.200 mW at tt; VDD 57.0 uA at 2.2 A (power bench, signoff run).
+   * - DR6
+     - The buffer's pair can leave saturation at its lowest input.
+     - Fails function
+     - Input range as a buffer budget, pair well at VDD.
+     - Closed: function met at every corner and at nine crossings (signoff run; crossings in Design
+       failures).
+   * - DR7
+     - Right-half-plane zero of the loop at low current.
+     - Fails stability
+     - C_D3 >= 4 C_G; crossover below the zero.
+     - Closed: loop phase margin 71.4 deg worst, 73.5..75.0 deg at 0.44 A (loop_ac, signoff run,
+       loop broken at D3 between the drawn sense_core and sense_hp).
+   * - DR8
+     - Time figures could pass on a dead channel.
+     - Fails every time row
+     - Live checks; timing against the end-of-run value with outside validity checks.
+     - Closed for the benches. Planted faults that keep the channel live are caught
+       (buffer_rf_short_unit, mirror_mno_wide); hp3_source_on_va stops the channel and is a listed
+       miss in the channel's configuration, caught by LVS in the sense stage's.
+
+Cases held from the second review of the plan
+---------------------------------------------
+
+1. A live window of 5 % of full scale would reject live mismatch samples of a design that meets the
+   offset row. The transfer figure script applies 5 % only to a nominal run and 25 % to a mismatch
+   sample (tests/cases/transfer, mismatch_large_offset and mismatch_dead). All 30 samples print
+   figures: offset 2.75 mV at 3 sigma (signoff run).
+2. Settling and start-up are timed to the output's own value at the end of the run, the ideal values
+   only for the validity checks the rows name (tests/cases/timing).
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - DR9
+     - With VDD last, the rail lifts the HN2/HN3 p-wells onto the 01v8 mirror drains.
+     - Fails rating
+     - Deep n-well tied to VCASN; 1.98 V rows on every stress bench.
+     - Closed: largest 01v8 |Vds| 1.975..1.979 V, |Vgs| 1.45 V over railsweep, ramp, overload and
+       modes (signoff run). The p-well diodes are not in the netlist (R1 below); their capacitance
+       is in the extracted sense_core.
+   * - DR10
+     - One R_K unit sets the gain spread.
+     - Eats budget
+     - R_K of four units interdigitated among the R_L units.
+     - Closed for the array: ratio sigma 0.153 % of 30 samples, ratio error -0.002 % (rarray run,
+       extracted). The channel's gain spread misses its project row (signoff/pending).
+   * - DR11
+     - The Kelvin routes lie outside every extracted run.
+     - Fails gain
+     - Kelvin va and vaf pins; routes as kit metal resistors of the drawn length in the level above.
+     - Closed: route table printed by layout/core.py and carried in sense_wiring; sense_gain
+       0.002..0.072 % on the extracted stage (sense run).
+   * - DR12
+     - sense_hp has no substrate port; its well diode sits in the wrong leaf.
+     - Fails LVS
+     - vss port and tap ring; the well diode in the level above.
+     - Closed: LVS matches, 8 devices and 5 ports (sense run).
+   * - DR13
+     - HN1 in common centroid with HN2 matches nothing.
+     - Cosmetic
+     - HN2/HN3 the matched pair in the deep n-well; HN1's units about it outside.
+     - Closed: LVS of sense_core, 32 devices and 10 ports; offset 2.75 mV at 3 sigma (signoff run).
+
+Review of the sense-stage change
+--------------------------------
+
+The change put the VCASN replica at HN1's and MN1's units, floor sinks of 50 nA under HN1:HN2:HN3
+on a new bias line, the p-well junctions of HN2/HN3 as kit diodes in the level above, and the
+Kelvin array. The reviewer's scratch runs used copies of the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R1
+     - The kit's pw2dn diodes on n2/n3 corrupt the solution: OUT 0.419 V for 0.55 V at 1.1 A (.dc,
+       tt); a reverse-biased diode through 100 kOhm reports 4.1 uA in the resistor.
+     - Fails function
+     - The p-well diodes are left out; the two well diodes whose anode is VSS stay.
+     - Closed: lone-diode decks and the cause in Design failures; function met (signoff run).
+   * - R2
+     - The floor sinks' mismatch is a 1/I pair offset: 6.9 nA (3 sigma) moves the gain 1.1..1.5 %.
+     - Eats budget
+     - Floor dropped, and the bias line with it.
+     - Closed for the floor. Gain spread 1.47 % at 3 sigma against the project's 1.4 % (signoff
+       run), listed in signoff/pending.
+   * - R3
+     - n2/n3 reach 2.2..2.5 V on the rail ramp and 2.8..3.3 V when VDD or IBIAS arrive after the
+       rail.
+     - Fails rating
+     - 0.2 pF on n2 and n3, 1 pF on VCASN.
+     - Closed: the 1.98 V rows met on ramp and modes at every corner (signoff run).
+   * - R4
+     - With the floor the loop cannot balance below ~1 mV at the shunt; recovery to 0.44 A takes
+       20..36 us.
+     - Fails start-up
+     - Floor dropped; a slew aid that acts while Va is below RSN is the remaining way, not built.
+     - Open: modes_startup and modes_limit_cycle in signoff/pending with three attempts.
+   * - R5
+     - At ss, 125 C, 9 V, VCASN reads 2.47 V and n2 at zero current 1.94 V, 40 mV under the rating.
+     - Eats margin
+     - Replica's 01v8 half at w=0.42 l=7 in place of l=10, which lowers VCASN; HN1 has the room.
+     - Closed at the three corners (modes, signoff run); not re-run at ss, 125 C.

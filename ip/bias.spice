@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias ibias rsp vcasn vsu vfl vbp vcasp vcasn_lv vdd vss
+.subckt bias ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd vss
 
 * --- NMOS reference: MNB0 diode takes IBIAS (VGS ~0.5..0.7 V); MNB1/MNB2 copy 1:1, MNB3 copies 1.7:5
 * (0.27 uA at tt; narrow-width effects make it less than 0.34).
@@ -30,25 +30,17 @@ XMPH0  ph    ph rsp rsp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3
 XMPD1  pd1  pd1 ph  rsp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
 XMPH1a vcasn ph rsp rsp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
 XMPH1b vcasn ph rsp rsp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
-* --- Replica stack for VCASN, 0.43..0.6 uA: HN1's unit over MN1's at about twice their largest
-* density (HN1 2.75 uA in w=2 l=1, MN1 2.75 uA in w=4 l=16 at I1 = 11 uA), so VCASN sits 0.1..0.2 V above
-* what HN1 needs and tracks it over process and temperature (2.08..2.39 V). A higher VCASN puts MN2/MN3's
-* drains above the 01v8 rating at low current.
+* --- Replica stack for VCASN, 0.43..0.6 uA: HN1's unit over MN1's at about their largest density
+* (HN1 2.75 uA in w=2 l=1, MN1 2.75 uA in w=4 l=16 at I1 = 11 uA), so VCASN tracks what HN1 needs over
+* process and temperature. HN1 runs in triode with 0.3..0.5 V of VGS - Vth to spare at 2.2 A; a higher
+* VCASN puts MN2/MN3's drains above the 01v8 rating at zero current.
 XMNR1 vcasn vcasn r1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* CVC: 1 pF holds VCASN's rise to ~0.5 V/us when IBIAS arrives, so VFL and the floor sinks are up
+* CVC: 1 pF holds VCASN's rise to ~0.5 V/us when IBIAS arrives, so the loop's mirror is sinking
 * before HN2/HN3 turn on; otherwise MN2/MN3's drains follow VCASN above the 01v8 rating.
 XCVC vcasn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Two w=0.42 l=10 in series: W/L 0.021 against MN1's 0.25. w=0.42 l=20 has no valid model at ss.
-XMNR2a r1 r1 r2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNR2b r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* --- VFL: gate line of the sense stage's floor sinks, 50 nA a unit. MPFL (W/L 1/5 of MPB's) gives
-* ~0.2 uA into four HV units, the sinks' own size.
-XMPFL vfl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNF0a vfl vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-XMNF0b vfl vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-XMNF0c vfl vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-XMNF0d vfl vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* Two w=0.42 l=7 in series: W/L 0.03 against MN1's 0.25. w=0.42 l=20 has no valid model at ss.
+XMNR2a r1 r1 r2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNR2b r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load estimate: VCASN runs from the replica to HN1..HN4 in the sense stage (~200 um of met2)
 Cw_vcasn vcasn vss 20f
@@ -68,6 +60,4 @@ Cw_nh nh vss 1f
 * wire load estimate: R1, R2 inside the replica (~10 um each)
 Cw_r1 r1 vss 1f
 Cw_r2 r2 vss 1f
-* wire load estimate: VFL runs to the sense stage's floor sinks (~200 um of met1)
-Cw_vfl vfl vss 20f
 .ends bias

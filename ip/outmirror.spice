@@ -37,6 +37,8 @@ XMPF vss iin vcasn_lv vcasn_lv sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.
 * --- MPI and MPO1..9: PMOS units, lvt w=12 l=8 (96 um2): W/L = 1.5 keeps VSG >= 0.3 V at ff, 125 C, 0.5 uA (room
 * for the unit's VSD plus the input cascode's), and <= ~0.85 V at ss, -40 C (headroom of GP for MNC over MNO).
 * L = 8: the unit's VSD is matched by the cascodes anyway, L only trims lambda residue and mismatch.
+* Larger units (w=24 l=16) cut the slope sigma only to 0.31 % and put four times the gate area on GP,
+* which MNC slews at I4/4: settling went from 9.3 to 14.9 us.
 XMPI  p1 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPO1 p2 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPO2 p2 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -48,17 +50,19 @@ XMPO7 p2 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.5
 XMPO8 p2 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPO9 p2 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * --- MPCI, MPCO1..9: PMOS cascodes at VCASP, one per unit so each runs at the unit's density (P1 = P2 to ~2 mV).
-* W/L = 8 (weak inversion, VSG moves ~80 mV over the current range); L = 2 for output resistance at VLOAD.
-XMPCI  gp    vcasp p1 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO1 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO2 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO3 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO4 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO5 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO6 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO7 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO8 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPCO9 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W/L = 8 (weak inversion, VSG moves ~80 mV over the current range). 128 um2 each: their VSG mismatch
+* sets P1 - P2, and the units' lambda turns it into the mirror's largest ratio error (slope sigma 0.42 %
+* at w=16 l=2, 0.34 % at w=32 l=4, 60-sample block run at tt).
+XMPCI  gp    vcasp p1 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO1 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO2 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO3 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO4 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO5 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO6 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO7 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO8 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPCO9 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * wire load estimate: GP runs along the ten PMOS unit gates and to MNC's drain (~150 um of met1)
 Cw_gp gp vss 15f

@@ -1,5 +1,5 @@
 * Sense stage core
-.subckt sense_core rsp va rsn d3 dp1 dp4 iout vcasn vsu vfl vss
+.subckt sense_core rsp va rsn d3 dp1 dp4 iout vcasn vsu vss
 
 * Offset pair HP2/HP3, two units each (ABBA in the layout), 420 um2 a device for 2.5 mV 3-sigma at
 * 12 mV.um. L=20, the kit's longest: W/L ~1 keeps them in weak inversion at 0.4..2.7 uA.
@@ -24,7 +24,7 @@ XHN4d dp4 vcasn iout vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=
 XHN2  g   vcasn n2   n2  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XHN3  d3  vcasn n3   n3  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 * 0.2 pF on n2 and n3: the 9 V/us rail ramp on G and D3 couples into them through HN2/HN3's drain
-* junctions (~2 fF), which lifted MN2/MN3's drains to 2.8 V with only the floor sinks to hold them.
+* junctions (~2 fF), which lifted MN2/MN3's drains to 2.8 V while the mirror was not yet sinking.
 XCN2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCN3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -41,34 +41,16 @@ XMNKb vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps
 XMNKc vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNKd vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Floor sinks, 4:1:1 beside MN1:MN2:MN3 and none under HN4, so HP1..HP3 never run below 4, 1 and 1
-* units of 50 nA and the loop keeps its gain at zero current; the ratio m is unchanged, so I4 = (4/9) I_RK
-* still holds. At zero current they hold HN2/HN3 on, which keeps n2/n3 below the 01v8 rating.
-XMF1a m1 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-XMF1b m1 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-XMF1c m1 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-XMF1d m1 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-XMF2  n2 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-XMF3  n3 vfl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-
 * Va-D3 clamp (DR4), in its own n-well at Va: ~0.45 V each at the 1.3 V operating point (pA),
 * 3.5..4 V across the stack in overload.
 XCL1 c1 c1 va va sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XCL2 c2 c2 c1 va sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XCL3 d3 d3 c2 va sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
-* Start-up (DR1): 0.2 uA at VSU into MK0, mirrored 15:1 into D3 as a ~3 uA kick until MNK's copy of I1
-* outruns the feed (10 % of I1 at 0.44 A). MKD puts MK1's off-state leakage on G as well.
+* Start-up (DR1): 0.2 uA at VSU into MK0, mirrored 4:1 into D3 as a ~0.8 uA kick until MNK's copy of I1
+* outruns the feed (10 % of I1 at 0.44 A). A 15:1 kick overshot to 1.6 V at zero current and then fired
+* again every 40 us. MKD puts MK1's off-state leakage on G as well.
 XMK0 vsu vsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-XMK1 d3  vsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=7.5 as=7.5 pd=31 ps=31
-XMKD g   vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=7.5 as=7.5 pd=31 ps=31
-
-* wire load estimate: D3 from HP3 to HN3, the clamp and MK1 (~40 um of met1)
-Cw_d3 d3 vss 4f
-* wire load estimate: G from HP2 to HP3 and HN2 (~60 um of met1)
-Cw_g g vss 6f
-* wire load estimate: MN1 gate line along the mirror row (~40 um of met1)
-Cw_m1 m1 vss 4f
-* wire load estimate: IOUT from HN4 to the cell edge (~30 um of met1)
-Cw_iout iout vss 3f
+XMK1 d3  vsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMKD g   vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 .ends sense_core

@@ -5,17 +5,17 @@ import sys
 
 import pya
 
-LEAVES = ["rarray", "sense_hp"]
+LEAVES = ["rarray", "sense_hp", "sense_core", "core"]
 WIDTH = 1000
 LIMIT_BYTES = 150_000
 
 # Drawing layers shown; implants, cuts and markers other than these stay hidden
 SHOWN = {
-    (64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20),
-    (68, 20), (68, 13), (69, 20), (70, 20), (86, 20), (75, 20),
-    (68, 5), (69, 5), (70, 5),
+    (64, 20), (64, 18), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20),
+    (68, 20), (68, 13), (69, 20), (70, 20), (71, 20), (89, 44), (86, 20), (75, 20),
+    (68, 5), (69, 5), (70, 5), (71, 5),
 }
-OUTLINED = {(64, 20), (75, 20), (86, 20)}
+OUTLINED = {(64, 20), (64, 18), (75, 20), (86, 20), (89, 44)}
 
 
 def source_layer(props):
@@ -65,7 +65,7 @@ def plot(name, properties):
         sys.exit(f"plot: {png} is {size} bytes, over the {LIMIT_BYTES} limit")
 
 
-# Plot each drawn leaf
+# Plot each drawn leaf and the floor plan
 properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 for leaf in LEAVES:
     plot(leaf, properties)

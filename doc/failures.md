@@ -94,3 +94,124 @@ resistance extraction fails on a cell with no MOS (signoff help drawn says so). 
 at "c", and the route resistances are estimated from the drawn geometry by hand: about 0.8 Ohm in
 series with R_K (-0.03 %) against about 10 Ohm of links and the vload stub in R_L (+0.04 %), so the
 ratio moves by about +0.01 %.
+
+### The kit's well diodes give false operating points in ngspice (lone-diode decks, tt, ss_cold, ff_hot)
+What: with sky130_fd_pr__model__parasitic__diode_pw2dn on n2/n3 the channel's gain moved +3.7 %
+(earlier entry), and with pw2dn from n2/n3 to VCASN the transfer transient stopped at 132 ns
+(timestep too small). Lone-diode decks (anode through 100 kOhm from 1.4 V, cathode at 2.2 V or
+6.75 V, area 48 um2, perim 28 um): pw2dn and ps2dn both settle the anode at 1.835 V with 4.35 uA
+flowing out of a reverse-biased junction, the same at every corner and both cathode voltages; a DC
+sweep shows exactly zero reverse current; a transient of the same deck stops at 0.1 ns. With the
+anode on a source (grounded or not) they behave: 11.5 fF at 3 V reverse, 0.83 uA at 0.6 V forward
+(tt, 30 um2), gmin leakage. sky130_fd_pr__diode_pw2nd_11v0 gives the right operating point but
+also stops the same transient.
+Cause: the models' series resistance rs = 900e-12 is divided by the area factor, which leaves about
+2e-11 Ohm across the junction, and the solver loses microamp resolution at the anode node (the
+design review of the sense-stage change reproduced it: deleting that line of a copy of the model
+gives the right answer). Fix: the p-well junctions of HN2/HN3 are left out as
+diodes. Their capacitance is in the extracted sense_core (Magic carries well capacitance); their
+leakage is pA. The two well diodes whose anode is VSS (Va's n-well and the deep n-well to substrate)
+stay as ps2dn for their leakage, which they model correctly there.
+
+### 01v8 mirror drains at 2.4..5.6 V (railsweep, ramp, overload, modes, ff_hot, schematic)
+What: MN2/MN3's drains (n2, n3) reached 2.41 V in the rail sweep, 5.11 V on the rail ramp and
+4.62 V in modes (stress figures, signoff sim, ff_hot), over the 1.98 V row.
+Cause: VCASN came from a replica of narrow, long devices with body effect, 2.92..3.13 V, 1.1..1.5 V
+above what HN1 needs; n2 = VCASN - VGS(HN2), and at nA HN2's VGS falls to ~0.2 V (it conducts from
+a 7 V drain). On the ramp the rail couples into n2/n3 through HN2/HN3's drain junctions, and when
+IBIAS arrives VCASN rose before the mirror under HN2/HN3 was sinking.
+Fix: the replica is HN1's unit over MN1's at about their largest density (VCASN ~0.7 V lower), 0.2 pF
+on n2 and n3 and 1 pF on VCASN. Now 1.62..1.98 V in every stress bench at the three corners (signoff
+sim, schematic sense_core). Tried on the way: HV units for the whole ratio mirror, which put V(m1)
+0.28 V above the output mirror's 01v8 input, so HP1 and HP4 ran at unequal VSD (gain +1.4 % at
+ff_hot); and floor sinks of 50 nA under HN1:HN2:HN3 on a new bias line, which held n2/n3 down at
+zero current but whose mismatch tilted the gain (next entries); both were dropped.
+
+### Start-up rows after three attempts (modes, schematic)
+What: modes_startup 27.0..56.6 us (limit 25) and modes_limit_cycle 28.3..37.7 mV (limit 11) at the
+three corners (signoff sim, schematic sense_core, no floor, kick 4:1).
+Attempt 1: kick 15:1 -> 5:1 (entry above). Attempt 2: floor sinks of 50 nA under HN1:HN2:HN3 on a
+bias line VFL: start-up 27..40 us, peak-to-peak 42..152 mV, out_zero 50..76 mV (signoff sim, three
+corners); dropped (it also tilted the gain, next entries). Attempt 3: kick 4:1 (next entry).
+Analysis: after a reverse current, and after VDD arrives at zero current, the loop's only drive on
+D3 is the pair's share of I1/4 (or the kick, tied to MN1's copy of I1), ~25 nA net on the ~6 pF of
+HP1/HP4's gates, ~4 mV/us, and D3 must move ~70 mV for I1 to go from its zero-current value to
+0.44 A's. A bias in the pair at zero current buys speed only in proportion to its current, and the
+same current either raises the zero-current output one to one (a structural floor) or needs a
+cancelling current at the output whose mismatch is a 1/I error. A slew aid that acts only while
+Va < RSN by more than a few mV is the remaining way; not built.
+
+### Zero-current relaxation (modes, schematic)
+What: the output at zero current decays as 1/t and the kick fires again every ~40 us (peak-to-peak
+42..152 mV with the floor sinks, 28..38 mV without). Cause: the 15:1 kick (3 uA) pulls D3 far past
+the operating point, and the loop then decays until MNK's copy of I1 falls under the feed and the
+kick fires again. Attempt (signoff sim, three corners): kick 4:1 (0.8 uA): out_zero 24..34 mV (met),
+peak-to-peak 28..38 mV, ramp start-up 21.7 us at worst (met). Kept.
+
+### Gain spread 3 sigma 2.4 % (transfer, tt, 30 samples, schematic)
+What: gain_err_pct sigma 0.766 % with the floor sinks (signoff sim, 30 samples), against 0.47 % for
+the 1.4 % row. Cause: the floor sinks' mismatch (MF2 against MF3, 16 um2 units in weak inversion) is
+a pair offset that falls as 1/I, so it tilts the endpoint slope; and the output mirror. Attempts
+(30 samples at tt unless named): no floor, 0.49 %; floor at 23 nA in 64 um2 units, 0.565 %. Output
+mirror alone, slope from 2 to 10 uA, 60 samples (scratch block deck): 0.42 % as it was; NMOS 8:2 in
+place of 4:1, 0.42 %; PMOS 2:18, 0.53 %; the PMOS cascodes at 4x area, 0.34 %; at 9x, 0.32 %.
+Fix: no floor; cascodes MPCI/MPCO w=32 l=4. Channel gain sigma 0.41 %, 3 sigma 1.11 % (row met,
+signoff sim, 30 samples, schematic sense_core).
+### MIM caps DRC: via2 under the cap (signoff drc, scratch cell of the two MIM caps)
+Magic capm.8 (12): the bottom plate's via stack to VSS sat under the top plate; via2 must keep
+0.1 um from capm. Fix: the plate is brought out beside the caps and tied down there, over the guard
+ring in sense_core.
+
+### sense_core LVS: va shorted to d3 (signoff extract, sense_core layout)
+The first extraction reported the ports va and d3 shorted. Cause: the clamp's Va tap reached its
+metal3 riser by a metal3 jog that crossed the clamp's own D3 riser. Fix: the jog on metal2.
+
+### sense_core DRC: wide metal1 at the source risers (signoff drc, sense_core layout)
+KLayout m1.3ab (2) and Magic met1.3b (4): the risers from HP2/HP3's source strips up to the buses were
+as wide as the strips (10.5 um), 0.24 um from the gate pads beside them; metal1 wider than 3 um needs
+0.28 um. Fix: 2 um risers.
+
+### sense_core DRC: thick-oxide edge across the guard ring (signoff drc, sense_core layout)
+Magic licon.1 (6), licon.7 (4), diff/tap.3 (12): the HVI edge above the thin mirror row crossed the
+guard ring's sides, so each side was part LV and part MV tap. Fix: the mirror row sits in a window of
+the marker, and the whole ring is under it.
+
+### sense_core DRC: cascode columns too far from a substrate tap (signoff drc, sense_core layout)
+Magic LU.2 (7): the HN1/HN4 columns above the deep n-well were over 15 um from any p-tap. Fix: a
+substrate tap bar at VSS across the cell above them.
+
+### sense_core DRC: implant spacing in the start-up group (signoff drc, sense_core layout)
+KLayout npc.2 (1) between MK0's and MK1's facing gate contacts, and hvntm.2 (1) between MK1 and MKD.
+Fix: one nitride cut over both contacts (they are one net, VSU); MKD moved out to 0.7 um of HV
+n-implant spacing.
+
+### sense_core with other unit sizes: guard ring into the mirror row and the caps (drc, scratch)
+With the MIM caps at 12 x 12 um and HN at w=3 the guard ring, sized from the pair row alone, ran
+through the thick-oxide window and under the caps (hvi.1, capm.11, capm.8, and the LV/MV tap faults
+above). Fix: the ring is sized from the widest of the rows, the caps and the clamp's well; four sets
+of changed sizes are clean in both decks.
+
+### Crossings of the specification's ranges (outside CI, extracted core)
+Each block's shortest bench, once, at the crossings the ranges allow (`signoff sim` of a scratch copy
+of signoff/railsense.toml with these corners added, not committed; the drawn leaves extracted, the
+rest on schematics). Every corner's VDD and rail as named; ramp and the phase margins at -40 and
+125 C, the worse shown; the 01v8 |Vds| is the worse of ramp and modes. ss_lowrc: ss, low R and C,
+1.62 V, -40 C, 4.5 V; ss_hot: ss, high R and C, 1.62 V, 125 C, 4.5 V; ff_highrc: ff, high R and C,
+1.98 V, 125 C, 9 V; ff_cold: ff, low R and C, 1.98 V, -40 C, 9 V; ff_hot_lowvdd: ff, 1.62 V, 125 C,
+4.5 V; sf and fs: 1.8 V, 6.75 V.
+
+| crossing | worst error % FS | gain % | nonlin % FS | sense_dc gain % | R_L/R_K % | buffer PM deg | loop PM deg | ramp start-up us | 01v8 Vds V |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_lowrc | 0.425 | -0.609 | 0.0782 | 0.0255 | -0.00186 | 65 | 72.5 | 20.1 | 1.64 |
+| ss_hot | 0.137 | -0.0872 | 0.0127 | 0.000378 | -0.0027 | 73.2 | 71.7 | 21.5 | 1.81 |
+| ff_highrc | 0.0916 | -0.133 | 0.0571 | 0.0283 | -0.00272 | 74 | 70.2 | 20.6 | 1.98 |
+| ff_cold | 0.127 | 0.0205 | 0.0112 | 0.0792 | -0.00188 | 65.8 | 71.4 | 19 | 1.98 |
+| ff_hot_lowvdd | 0.244 | -0.17 | 0.0268 | 0.0151 | -0.00239 | 69.5 | 72.1 | 19.8 | 1.73 |
+| sf_cold | 0.248 | -0.11 | 0.0897 | 0.0269 | -0.00219 | 70.1 | 72.1 | 19.8 | 1.97 |
+| sf_hot | 0.0645 | 0.0563 | 0.012 | 0.0185 | -0.00238 | 70.1 | 72.1 | 19.8 | 1.97 |
+| fs_cold | 0.201 | -0.217 | 0.0252 | 0.0135 | -0.00219 | 69.4 | 71.8 | 20.7 | 1.8 |
+| fs_hot | 0.333 | -0.363 | 0.0785 | 0.00755 | -0.00238 | 69.4 | 71.8 | 20.7 | 1.83 |
+
+Every locked row these benches feed is met at every crossing. The modes bench's start-up reads
+26.2..56.2 us and its peak-to-peak 24..45 mV there, the same misses as at the three corners
+(signoff/pending). Nothing was mended for the crossings, so no case was added as a row.
