@@ -5,7 +5,7 @@ Xhp   dp1 dp4 d3 vafs vss sense_hp
 Xwire rsp rk va vas vaf vafs rsn rsns iout ioc vcasn vss sense_wiring
 .ends sense
 
-* Routes between the sense leaves and the array, and the well diode no leaf draws
+* Routes between the sense leaves and the array, and the well diodes no leaf draws
 .subckt sense_wiring rsp rk va vas vaf vafs rsn rsns iout ioc vcasn vss
 
 * Current-carrying routes as kit metal resistors, length and width from the floor plan.
