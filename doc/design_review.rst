@@ -171,4 +171,5 @@ Kelvin array. The reviewer's scratch runs used copies of the netlists.
      - At ss, 125 C, 9 V, VCASN reads 2.47 V and n2 at zero current 1.94 V, 40 mV under the rating.
      - Eats margin
      - Replica's 01v8 half at w=0.42 l=7 in place of l=10, which lowers VCASN; HN1 has the room.
-     - Closed at the three corners (modes, signoff run); not re-run at ss, 125 C.
+     - Closed: 1.98 V rows met at the three corners (signoff run); at ss, high R and C, 1.62 V,
+       125 C the largest 01v8 |Vds| in modes is 1.81 V (crossings run in Design failures).

@@ -181,38 +181,52 @@ def poly_resistor(leaf, x, y, body=RESISTOR_BODY, width=RESISTOR_WIDTH, implants
     return pads
 
 
+def strip_plan(start, gates, length):
+    """along one diffusion from start: its length, each source or drain strip's contact centre, and
+    each gate's start"""
+    end_strip = GATE_TO_CONTACT + 0.17 + 0.06
+    inner_strip = 2 * GATE_TO_CONTACT + 0.17
+    total = 2 * end_strip + (gates - 1) * inner_strip + gates * length
+    centres, gate_starts = [], []
+    position = start
+    for index in range(gates + 1):
+        strip = end_strip if index in (0, gates) else inner_strip
+        if index == 0:
+            centres.append(position + 0.06 + 0.085)
+        elif index == gates:
+            centres.append(position + GATE_TO_CONTACT + 0.085)
+        else:
+            centres.append(position + strip / 2)
+        if index < gates:
+            gate_starts.append(position + strip)
+        position += strip + length
+    return total, centres, gate_starts
+
+
+def implants(leaf, kind, thick, x0, y0, x1, y1):
+    """the diffusion's select implant, and the HV n-implant over a thick-oxide nfet"""
+    implant = PPLUS if kind == "p" else NPLUS
+    leaf.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if thick and kind == "n":
+        leaf.box(HV_NMOS_IMPLANT, x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
+
+
 def mos_row(leaf, x, y, nets, width, length, kind="p", thick=True, gate_side="top"):
     """one diffusion with len(nets) - 1 gates from its lower left corner (x, y), gates vertical;
     nets names each source or drain strip from left to right"""
-    end_strip = GATE_TO_CONTACT + 0.17 + 0.06
-    inner_strip = 2 * GATE_TO_CONTACT + 0.17
     gates = len(nets) - 1
-    total = 2 * end_strip + (gates - 1) * inner_strip + gates * length
+    total, centres, gate_starts = strip_plan(x, gates, length)
     leaf.box(DIFF, x, y, x + total, y + width)
-
-    # Implants
-    implant = PPLUS if kind == "p" else NPLUS
-    leaf.box(implant, x - 0.125, y - 0.125, x + total + 0.125, y + width + 0.125)
-    if thick and kind == "n":
-        leaf.box(HV_NMOS_IMPLANT, x - 0.185, y - 0.185, x + total + 0.185, y + width + 0.185)
+    implants(leaf, kind, thick, x, y, x + total, y + width)
 
     # Contact each strip on a column of licons up to metal1
     strips = []
-    left = x
-    for index, net in enumerate(nets):
-        strip = end_strip if index in (0, gates) else inner_strip
-        if index == 0:
-            centre = left + 0.06 + 0.085
-        elif index == gates:
-            centre = left + GATE_TO_CONTACT + 0.085
-        else:
-            centre = left + strip / 2
+    for centre, net in zip(centres, nets):
         leaf.cuts(LICON, centre - 0.085, y + 0.1, centre + 0.085, y + width - 0.1, LICON_CUT)
         leaf.box(LOCAL, centre - 0.085, y + 0.02, centre + 0.085, y + width - 0.02)
         leaf.box(METAL1, centre - 0.2, y + 0.02, centre + 0.2, y + width - 0.02)
         leaf.cuts(MCON, centre - 0.085, y + 0.1, centre + 0.085, y + width - 0.1, MCON_CUT)
         strips.append((centre, net))
-        left += strip + length
 
     # Draw the gates and contact them on one side
     gate_boxes = []
@@ -226,15 +240,13 @@ def mos_row(leaf, x, y, nets, width, length, kind="p", thick=True, gate_side="to
         contact_high = y - POLY_CONTACT_TO_DIFF
         contact_low = contact_high - pad
         poly_low, poly_high = contact_low - 0.08, y + width + POLY_OVERHANG
-    left = x + end_strip
-    for gate in range(gates):
+    for left in gate_starts:
         leaf.box(POLY, left, poly_low, left + length, poly_high)
         leaf.cuts(LICON, left + 0.1, contact_low, left + length - 0.1, contact_high, LICON_CUT)
         leaf.box(NITRIDE_CUT, left, contact_low - 0.1, left + length, contact_high + 0.1)
         leaf.box(LOCAL, left + 0.02, contact_low, left + length - 0.02, contact_high)
         leaf.cuts(MCON, left + 0.1, contact_low, left + length - 0.1, contact_high, MCON_CUT)
         gate_boxes.append((left, left + length))
-        left += length + inner_strip
     bus = leaf.box(METAL1, x, contact_low - 0.03, x + total, contact_high + 0.03)
     print(f"  {leaf.name}: {'HV ' if thick else ''}{kind}fet row w={width} l={length} x {gates} at ({x:.2f}, {y:.2f})")
     return {
@@ -332,45 +344,28 @@ def mos_column(leaf, x, y, nets, gates, width, length, kind="n", thick=True, pad
     """one diffusion of the given width from (x, y) with its gates stacked upward, gates horizontal;
     nets names each source or drain strip from the bottom, gates each gate's net; a run of gates on
     one net shares one metal1 pad beside the diffusion"""
-    end_strip = GATE_TO_CONTACT + 0.17 + 0.06
-    inner_strip = 2 * GATE_TO_CONTACT + 0.17
     count = len(gates)
     if len(nets) != count + 1:
         raise ValueError(f"{leaf.name}: {len(nets)} strips for {count} gates")
-    total = 2 * end_strip + (count - 1) * inner_strip + count * length
+    total, centres, gate_starts = strip_plan(y, count, length)
     leaf.box(DIFF, x, y, x + width, y + total)
-
-    # Cover it with its implants
-    implant = PPLUS if kind == "p" else NPLUS
-    leaf.box(implant, x - 0.125, y - 0.125, x + width + 0.125, y + total + 0.125)
-    if thick and kind == "n":
-        leaf.box(HV_NMOS_IMPLANT, x - 0.185, y - 0.185, x + width + 0.185, y + total + 0.185)
+    implants(leaf, kind, thick, x, y, x + width, y + total)
 
     # Contact each strip on a row of licons up to metal1
     strips = []
-    bottom = y
-    for index, net in enumerate(nets):
-        strip = end_strip if index in (0, count) else inner_strip
-        if index == 0:
-            centre = bottom + 0.06 + 0.085
-        elif index == count:
-            centre = bottom + GATE_TO_CONTACT + 0.085
-        else:
-            centre = bottom + strip / 2
+    for centre, net in zip(centres, nets):
         leaf.cuts(LICON, x + 0.1, centre - 0.085, x + width - 0.1, centre + 0.085, LICON_CUT)
         leaf.box(LOCAL, x + 0.02, centre - 0.085, x + width - 0.02, centre + 0.085)
         bar = leaf.box(METAL1, x + 0.02, centre - 0.2, x + width - 0.02, centre + 0.2)
         leaf.cuts(MCON, x + 0.1, centre - 0.085, x + width - 0.1, centre + 0.085, MCON_CUT)
         strips.append((net, bar))
-        bottom += strip + length
 
     # Draw the gates and contact them beside the diffusion, on one side or on each gate's own
     pad = GATE_CONTACT_ROWS * 0.17 + (GATE_CONTACT_ROWS - 1) * 0.17
     sides = [pad_side] * count if isinstance(pad_side, str) else list(pad_side)
     spans = []
     left, right = x, x + width
-    bottom = y + end_strip
-    for net, side in zip(gates, sides):
+    for net, side, bottom in zip(gates, sides, gate_starts):
         if side == "right":
             contact_low = x + width + POLY_CONTACT_TO_DIFF
             contact_high = contact_low + pad
@@ -389,7 +384,6 @@ def mos_column(leaf, x, y, nets, gates, width, length, kind="n", thick=True, pad
             spans[-1][2] = bottom + length
         else:
             spans.append([net, bottom, bottom + length, contact_low])
-        bottom += length + inner_strip
     pads = []
     for net, low, high, contact_low in spans:
         pads.append((net, leaf.box(METAL1, contact_low - 0.03, low, contact_low + pad + 0.03, high)))

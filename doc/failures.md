@@ -155,8 +155,10 @@ a pair offset that falls as 1/I, so it tilts the endpoint slope; and the output 
 (30 samples at tt unless named): no floor, 0.49 %; floor at 23 nA in 64 um2 units, 0.565 %. Output
 mirror alone, slope from 2 to 10 uA, 60 samples (scratch block deck): 0.42 % as it was; NMOS 8:2 in
 place of 4:1, 0.42 %; PMOS 2:18, 0.53 %; the PMOS cascodes at 4x area, 0.34 %; at 9x, 0.32 %.
-Fix: no floor; cascodes MPCI/MPCO w=32 l=4. Channel gain sigma 0.41 %, 3 sigma 1.11 % (row met,
-signoff sim, 30 samples, schematic sense_core).
+Kept: no floor; cascodes MPCI/MPCO w=32 l=4. Channel gain 3 sigma 1.11 % with the sense_core
+schematic (signoff sim, 30 samples), but 1.466 % with the core extracted (signoff run, the same
+seeds), so the row stays in signoff/pending. PMOS units at w=24 l=16 read 1.33 % but put four times
+the gate area on GP and took settling from 9.3 to 14.9 us; reverted.
 ### MIM caps DRC: via2 under the cap (signoff drc, scratch cell of the two MIM caps)
 Magic capm.8 (12): the bottom plate's via stack to VSS sat under the top plate; via2 must keep
 0.1 um from capm. Fix: the plate is brought out beside the caps and tied down there, over the guard
