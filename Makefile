@@ -1,28 +1,52 @@
 # railsense
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUT_PY := $(or $(PYTHON_EXE),python3)
+OSDI := build/model/railsense.osdi
 
-.PHONY: deps sim test pytest signoff layout layout-plots
+.PHONY: deps sim test pytest signoff layout layout-plots model records plots
+
 # Install the Python packages the scripts import, where missing
 deps:
-	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
+	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || python3 -m pip install -q numpy scipy pytest
 	@$(LAYOUT_PY) -c 'import klayout.db' 2>/dev/null || $(LAYOUT_PY) -m pip install -q klayout
 
-LAYOUT_PY := $(or $(PYTHON_EXE),python3)
-
+# The channel at typical
 sim: deps layout
 	signoff sim signoff/railsense.toml transfer --corner tt --samples 0
+
+# What CI runs
+test: pytest signoff
 
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps layout
+signoff: deps layout model
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
-test: pytest signoff
-
+# Drawn core: build/gds, and the PNGs in doc/
 layout: deps
 	$(LAYOUT_PY) layout/core.py
 
 layout-plots: layout
 	klayout -zz -r layout/plot.py
+
+# Verilog-A model, compiled; never committed
+model: $(OSDI)
+
+$(OSDI): model/railsense.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Records too long for CI, through the model fitted at each corner
+records: deps layout model
+	rm -rf build/records
+	signoff sim signoff/railsense.toml model --samples 0 -j 3 --out build/records
+	python3 model/records.py build/records/spec/model doc/model_records.md
+
+# Datasheet curves in doc/, from the channel's benches at every corner
+plots: deps layout layout-plots
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	rm -rf build/plots
+	signoff sim signoff/railsense.toml transfer step ramp buffer_ac loop_ac --samples 0 -j 3 --out build/plots
+	python3 benches/plots.py build/plots

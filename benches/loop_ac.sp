@@ -1,10 +1,8 @@
-railsense loop_ac: loop gain of the Va = RSN loop at 0.44 A and 2.2 A (Middlebrook double injection)
+railsense loop_ac: sense loop gain
 .include ../ip/railsense.spice
-* The five leaves as in the top, with sense as its two parts and the loop broken at D3: the x side is
-* sense_core's D3 (HP3's drain, HN3, the clamp, the kick, D3's wire), the y side sense_hp's HP1/HP4 gates.
-* Every path of the loop passes D3 (R_K -> HP2/HP3 and MN1 -> MN3 both end on it); Vi (voltage) and
-* Ii (current) inject there. (A break in the Va net was tried first: Va is both the loop's input, at HP2,
-* and its output, at HP1/HP4, so it is no single-loop point and gave no crossover.)
+* Channel with the loop broken at D3
+* Every path of the loop passes D3, so inject there. A break in the Va net gave no crossover, because
+* Va is both the loop's input at HP2 and its output at HP1/HP4.
 Vrail rail0 0 {vrail}
 Rsrc  rail0 rsp 20m
 Rsh   rsp rsn 25m
@@ -24,8 +22,8 @@ Xmirror iout vload vcasp vcasn_lv vdd 0 outmirror
 Xbias   ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
 Xbuffer vload out vbp vdd 0 buffer
 Cout  out 0 2p
-* The closed channel beside it, on its own rail, shunt, load and IBIAS (VDD shared): the broken loop must
-* sit at the reference's operating point (Vi is 0 V at DC), which the live check compares.
+* Closed reference channel, VDD shared
+* The broken loop must sit at the reference's operating point, which the live check compares.
 Vrailr railr0 0 {vrail}
 Rsrcr  railr0 rspr 20m
 Rshr   rspr rsnr 25m
@@ -35,14 +33,15 @@ Ribr   ibiasr 0 50meg
 Cibr   ibiasr 0 1p
 Xref   rspr rsnr outr ibiasr vdd 0 railsense
 Coutr  outr 0 2p
-* 1 in a mismatch sample, else 0: the live window depends on it.
+* Mismatch flag
 Vmm   mmflag 0 {MC_MM_SWITCH}
 .save v(d3x) v(d3y) i(vi) v(out) v(outr) v(mmflag)
 .control
 set num_threads=1
-* Per load: op (live check: the loop must sit in its running state, not the zero-current one),
-* then the voltage and the current injection. Plots: op1 ac1 ac2 at 0.44 A, op2 ac3 ac4 at 2.2 A.
+* Each load: op, voltage and current injection
+* Plots: op1 ac1 ac2 at 0.44 A, op2 ac3 ac4 at 2.2 A
 foreach il 0.44 2.2
+  echo "loop_ac: load $il A"
   alter iload dc = $il
   alter iloadr dc = $il
   alter Vi acmag = 1
@@ -50,7 +49,7 @@ foreach il 0.44 2.2
   op
   let vo = v(out)
   let win = 1.1 * (0.05 + 0.2 * v(mmflag))
-  * The reference has its own mismatch draw in a sample, so there it must only agree within the window.
+  * A mismatch sample draws the reference's own mismatch, so there it only has to agree within the window.
   let tol = 1m + win * v(mmflag)
   let ok = abs(vo - 0.5 * $il) lt win and abs(vo - v(outr)) lt tol
   ac dec 40 10 100meg
@@ -75,8 +74,7 @@ foreach il 0.44 2.2
     let pmx = 180 + phu
   end
 end
-* Live check (DR8) at both loads: output within 5 % FS of 0.5 V/A x I (25 % FS in a mismatch sample)
-* and within 1 mV of the closed reference (op1.ok, op2.ok); a crossover at both loads.
+* Live check (DR8) and crossover at both loads
 if ac2.pmx = -99 or ac4.pmx = -99
   echo "loop_ac: a loop gain never crosses 0 dB, no figure"
 else

@@ -1,12 +1,12 @@
-railsense overload (project): 4.4 A, then 10 A at a 9 V rail, then back to 2.2 A; stress and recovery
+railsense overload: overload stress and recovery
 .include ../ip/railsense.spice
-* The bench's rail is 9 V at every corner (the clamp's worst case, design review DR4), not {vrail}.
+* 9 V rail at every corner, the clamp's worst case (DR4)
 Vrail rail0 0 9
 Rsrc  rail0 rsp 20m
 Rsh   rsp rsn 25m
-* 2.2 A to 60 us (start-up, reference), 4.4 A 61..90 us, 10 A 91..120 us, back to 2.2 A from 121 us.
+* Load: 2.2 A, 4.4 A from 61 us, 10 A from 91 us, 2.2 A from 121 us
 Iload rsn 0 PWL(0 2.2 60u 2.2 61u 4.4 90u 4.4 91u 10 120u 10 121u 2.2 200u 2.2)
-* Buffer supply from {vdd} through 1 Ohm; IBIAS 1 uA from VDD with 50 MOhm || 1 pF at the pin.
+* Supply and bias
 Vvdd  vdd0 0 {vdd}
 Rvdd  vdd0 vdd 1
 Ibias vdd ibias 1u
@@ -14,16 +14,17 @@ Rib   ibias 0 50meg
 Cib   ibias 0 1p
 Xdut  rsp rsn out ibias vdd 0 railsense
 Cout  out 0 2p
-* 1 in a mismatch sample, else 0: the live window depends on it.
+* Mismatch flag
 Vmm   mmflag 0 {MC_MM_SWITCH}
-* Every node voltage (no currents): stress_figures.py finds the g5v0d10v5 terminals after the run.
+* Every node voltage, for stress_figures.py
 .save allv
 .control
 set num_threads=1
+echo "overload: transient to 200 us"
 tran 20n 200u 0 100n
 let vref = -99
 meas tran vref avg v(out) from=55u to=60u
-* Live check at 2.2 A before the overload: within 5 % FS of 1.1 V (25 % FS in a mismatch sample), DR8.
+* Live check at 2.2 A before the overload (DR8)
 let win = 1.1 * (0.05 + 0.2 * v(mmflag)[0])
 if vref = -99
   echo "overload: the reference measure failed, no figure"
@@ -31,9 +32,8 @@ else
   if abs(vref - 1.1) gt win
     echo "overload: the channel does not run, $&vref V at 2.2 A, no figure"
   else
-    * recover_us: from the start of the edge back to 2.2 A (120 us) until the output stays within
-    * 1 % FS (11 mV) of its own 2.2 A value before the overload: the last time it leaves that band.
-    * An output still outside the band at the end reads as the run's length (80 us).
+    * Recovery into 11 mV of the 2.2 A output
+    * An output still outside the band at the end reads as the run's length.
     let dev = abs(v(out) - vref) - 0.011
     let tout = -99
     meas tran tout when dev=0 cross=last from=120u

@@ -1,15 +1,15 @@
-railsense power: typical, 9 V rail, 1.1 A; the IP's rail and VDD currents from a transient
+railsense power: channel supply currents
 .include ../ip/railsense.spice
-* The row's rail is 9 V at its corner, not {vrail}.
+* 9 V rail for the row
 Vrail rail0 0 9
 Rsrc  rail0 rsp 20m
 Rsh   rsp rsn 25m
-* 1.1 A for the row (0..100 us), then 2.2 A (design review DR5: VDD current at full scale).
+* Load: 1.1 A, then 2.2 A from 101 us (DR5)
 Iload rsn 0 PWL(0 1.1 100u 1.1 101u 2.2 200u 2.2)
-* The IP's own rail current, at its two rail pins: zero-volt meters, so the 1.1 A load is not in it.
+* Meters at the IP's rail pins, outside the load current
 Vmp   rsp rsp_ip 0
 Vmn   rsn rsn_ip 0
-* Buffer supply from {vdd} through 1 Ohm; IBIAS 1 uA from VDD (counted as VDD power) with 50 MOhm || 1 pF.
+* Supply and bias, IBIAS counted as VDD power
 Vvdd  vdd0 0 {vdd}
 Rvdd  vdd0 vdd 1
 Ibias vdd ibias 1u
@@ -17,13 +17,14 @@ Rib   ibias 0 50meg
 Cib   ibias 0 1p
 Xdut  rsp_ip rsn_ip out ibias vdd 0 railsense
 Cout  out 0 2p
-* 1 in a mismatch sample, else 0: the live window depends on it.
+* Mismatch flag
 Vmm   mmflag 0 {MC_MM_SWITCH}
 .save v(out) v(rsp) v(vdd0) i(vmp) i(vmn) i(vvdd) v(mmflag)
 .control
 set num_threads=1
+echo "power: transient to 200 us"
 tran 100n 200u
-* Averages over the last 20 us of each level (after start-up and the step).
+* Average the last 20 us of each level
 let chk = -99
 let vo11 = -99
 let vo22 = -99
@@ -34,7 +35,7 @@ meas tran irsn avg i(vmn) from=80u to=100u
 meas tran vrsp avg v(rsp) from=80u to=100u
 meas tran ivdd avg i(vvdd) from=80u to=100u
 meas tran ivdd22 avg i(vvdd) from=180u to=200u
-* Live check at 1.1 and 2.2 A: within 5 % FS of 0.5 V/A x I (25 % FS in a mismatch sample), DR8.
+* Live check at 1.1 and 2.2 A (DR8)
 let win = 1.1 * (0.05 + 0.2 * v(mmflag)[0])
 if vo11 = -99 or vo22 = -99
   echo "power: an output measure failed, no figure"
@@ -42,7 +43,7 @@ else
   if abs(vo11 - 0.55) gt win or abs(vo22 - 1.1) gt win
     echo "power: the channel does not run, $&vo11 V at 1.1 A, $&vo22 V at 2.2 A, no figure"
   else
-    * VDD source current is negative when it supplies.
+    * A supplying source's current is negative
     let rail_a = irail + irsn
     let vdd_a = -ivdd
     let p = 1000 * (rail_a * vrsp + vdd_a * v(vdd0)[0])

@@ -1,12 +1,11 @@
-railsense railsweep: 1.1 A, rail 4.5 -> 9 V in 200 us; line change and HV device stress
+railsense railsweep: rail line change and stress
 .include ../ip/railsense.spice
-* The row's sweep is 4.5 -> 9 V at every corner, so the rail is a PWL, not {vrail}:
-* 50 us at 4.5 V (start-up, reference point), 200 us ramp, 20 us at 9 V.
+* Rail 4.5 -> 9 V in 200 us at every corner, after 50 us at 4.5 V
 Vrail rail0 0 PWL(0 4.5 50u 4.5 250u 9 270u 9)
 Rsrc  rail0 rsp 20m
 Rsh   rsp rsn 25m
 Iload rsn 0 1.1
-* Buffer supply from {vdd} through 1 Ohm; IBIAS 1 uA from VDD with 50 MOhm || 1 pF at the pin.
+* Supply and bias
 Vvdd  vdd0 0 {vdd}
 Rvdd  vdd0 vdd 1
 Ibias vdd ibias 1u
@@ -14,18 +13,19 @@ Rib   ibias 0 50meg
 Cib   ibias 0 1p
 Xdut  rsp rsn out ibias vdd 0 railsense
 Cout  out 0 2p
-* 1 in a mismatch sample, else 0: the live window depends on it.
+* Mismatch flag
 Vmm   mmflag 0 {MC_MM_SWITCH}
-* Every node voltage (no currents): stress_figures.py finds the g5v0d10v5 terminals after the run.
+* Every node voltage, for stress_figures.py
 .save allv
 .control
 set num_threads=1
+echo "railsweep: transient to 270 us"
 tran 100n 270u
 let v45 = -99
 let v90 = -99
 meas tran v45 avg v(out) from=45u to=50u
 meas tran v90 avg v(out) from=265u to=270u
-* Live check at 4.5 V, 1.1 A: within 5 % FS of 0.55 V (25 % FS in a mismatch sample), DR8.
+* Live check at 4.5 V and 1.1 A (DR8)
 let win = 1.1 * (0.05 + 0.2 * v(mmflag)[0])
 if v45 = -99 or v90 = -99
   echo "railsweep: a level measure failed, no figure"

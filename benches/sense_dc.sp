@@ -1,7 +1,7 @@
-railsense sense_dc: the sense stage alone, I4 against (4/9) I_RK over 0.44..2.2 A
+railsense sense_dc: sense stage gain
 .include ../ip/sense.spice
 .include ../ip/bias.spice
-* Rail through its source impedance; shunt exact; the load a current sink with 1 us edges.
+* Rail, shunt and load steps
 Vrail rail0 0 {vrail}
 Rsrc  rail0 rsp 20m
 Rsh   rsp rsn 25m
@@ -13,36 +13,37 @@ Rib   ibias 0 50meg
 Cib   ibias 0 1p
 Xbias ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
 Xdut  rsp rk va vaf rsn iout vcasn vsu 0 sense
-* R_K of the array's units (two series pairs in parallel), metered; the strap to the force pin.
+* Metered R_K and force strap
 Vmk   rk rk1 0
 XRK1  rk1 ka 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
 XRK2  ka  va 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
 XRK3  rk1 kb 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
 XRK4  kb  va 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
 RVF   va vaf sky130_fd_pr__res_generic_m1 w=2 l=4
-* IOUT into a twin of MN1, metered.
+* IOUT into a metered MN1 twin
 Vmo   iout io1 0
 XMI1  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
 XMI2  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
 XMI3  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
 XMI4  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
-* The buffer's and mirror's bias lines, loaded as in the channel.
+* Bias line loads
 Rbp   vbp vdd 10meg
 Rcp   vcasp vdd 10meg
 Rcn   vcasn_lv 0 10meg
 .save i(vmk) i(vmo) v(rk) v(va) v(rsp) v(rsn)
 .control
 set num_threads=1
+echo "sense_dc: transient to 150 us"
 tran 100n 150u
 let vk = v(rk) - v(va)
-* Each level: the mean over the last 5 us of its dwell.
+* Average the last 5 us of each level
 meas tran ik1 avg i(vmk) from=95u to=100u
 meas tran io1 avg i(vmo) from=95u to=100u
 meas tran vk1 avg vk from=95u to=100u
 meas tran ik2 avg i(vmk) from=145u to=150u
 meas tran io2 avg i(vmo) from=145u to=150u
 meas tran vk2 avg vk from=145u to=150u
-* Live check: I4 within 25 % of (4/9) Vshunt / R_K at 2.2 A, or no figure.
+* Live check, I4 slope within 25 % of ideal
 let rk = (vk2 - vk1) / (ik2 - ik1)
 let ideal = 4 / 9 * 0.025 / rk
 let slope = (io2 - io1) / 1.76

@@ -1,25 +1,4 @@
-"""stress_figures: largest |Vgs| and |Vds| of the HV and the 1.8 V devices in the simulated netlist.
-
-    python3 benches/stress_figures.py STEM [STEM ...]
-
-Reads, in $SIGNOFF_DIR, the deck signoff simulated (run.sp, with the files it includes: cells.spice
-holds the leaves, schematic or extracted) and STEM.dat for each STEM: ngspice `wrdata` of every node
-voltage (`set wr_singlescale`, `set wr_vecnames`, `wrdata STEM.dat all`), a header of names
-(`time`, then nodes as ngspice names them: `rsp`, `xdut.xsense.g`, ...) and one row a time point.
-
-It walks the hierarchy from the deck's top level, and finds each device whose model or subcircuit
-name holds `g5v0d10v5` (HV) or `01v8` (1.8 V, lvt included), X or M cards, so it holds for extracted
-netlists too. Each terminal is
-mapped to its node's full ngspice name (ground `0`/`gnd` reads 0 V). An extractor may write drain
-and source either way round, so the source is taken at each instant as the physical one: the lower
-of the two ends for an nfet, the higher for a pfet (the model name says which). Then
-  vgs = max over time of |Vg - Vsource|
-  vds = max over time of |Vd - Vs|
-over every device of a class and every STEM. Prints vgs_max_v and vds_max_v (HV), lv_vgs_max_v and
-lv_vds_max_v (1.8 V), in V, and the extras hv_devices and lv_devices (their numbers); the worst
-devices go to stdout as comment lines. On a file it cannot read, no device of either class found,
-or a terminal it cannot map to a saved node, it prints one line on stderr, no figure, and exits 1.
-"""
+"""Device stress figures"""
 import os
 import re
 import sys
@@ -168,12 +147,15 @@ def read_wave(path):
 
 
 def main(stems):
+    # Check the command line
     if not stems or not all(re.fullmatch(r"\w+", s) for s in stems):
         print("usage: stress_figures.py STEM [STEM ...]", file=sys.stderr)
         sys.exit(2)
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
         fail("SIGNOFF_DIR is not set")
+
+    # Find the devices in the simulated netlist
     top, subckts = parse(read_lines(os.path.join(run_dir, "run.sp")))
     found = devices(top, subckts)
     for kind, label in (("hv", "g5v0d10v5"), ("lv", "01v8")):
@@ -184,9 +166,13 @@ def main(stems):
         if ("nfet" in model) == ("pfet" in model):
             fail(f"{inst}: can't tell nfet from pfet by its model name {model}")
         is_n[inst] = "nfet" in model
+    hv_count = sum(f[0] == "hv" for f in found)
+    print(f"stress_figures: {hv_count} HV and {len(found) - hv_count} 1.8 V devices", file=sys.stderr)
+
+    # Take each device's worst |Vgs| and |Vds| over every wave
     worst = {(kind, term): (0.0, "") for kind in CLASSES for term in ("gs", "ds")}
     for stem in stems:
-        print(f"# reading {stem}.dat", flush=True)
+        print(f"stress_figures: reading {stem}.dat", file=sys.stderr, flush=True)
         cols = read_wave(os.path.join(run_dir, stem + ".dat"))
         zero = np.zeros_like(next(iter(cols.values())))
         for kind, inst, model, terms in found:
@@ -194,10 +180,13 @@ def main(stems):
             if missing:
                 fail(f"{stem}.dat has no node {missing[0]} ({inst})")
             d, g, s = (zero if n == "0" else cols[n] for n in terms)
+            # An extractor may swap drain and source, so take the physical source at each instant.
             source = np.minimum(d, s) if is_n[inst] else np.maximum(d, s)
             for term, value in (("gs", np.max(np.abs(g - source))), ("ds", np.max(np.abs(d - s)))):
                 if value > worst[kind, term][0]:
                     worst[kind, term] = (float(value), f"{inst} in {stem}")
+
+    # Print the worst devices as comments, then the figures
     for (kind, term), (value, where) in worst.items():
         print(f"# worst {kind} |V{term}| {value:.4f} V: {where}")
     print(f"vgs_max_v = {worst['hv', 'gs'][0]:.4f}")
@@ -206,6 +195,7 @@ def main(stems):
     print(f"lv_vds_max_v = {worst['lv', 'ds'][0]:.4f}")
     print(f"hv_devices = {sum(f[0] == 'hv' for f in found)}")
     print(f"lv_devices = {sum(f[0] == 'lv' for f in found)}")
+
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -1,29 +1,4 @@
-"""timing_figures: settling and start-up times, from the waves the step and ramp decks wrote.
-
-    python3 benches/timing_figures.py settle STEM_UP STEM_DOWN
-    python3 benches/timing_figures.py startup STEM [STEM ...]
-
-Each STEM names two files in $SIGNOFF_DIR: STEM.dat (ngspice wrdata: a header `time v(...)`,
-then two columns, time in s and the output in V) and STEM.meta (lines `name = value`:
-t_event, the start of the event in s; v_before_ideal and v_after_ideal, 0.5 V/A x I before and
-after it). Full scale FS = 1.1 V. Definitions (specification, Requirements; architecture,
-Benches; the locked rows settling and startup; design review, DR8):
-
-settle: from t_event (start of the 1 us load step 0.44 -> 2.2 A, or back down) until the output
-  stays within 1 % of the step of its final value. final = the output at the end of the run;
-  step = final - the output at t_event. A step under 90 % of the ideal one
-  (v_after_ideal - v_before_ideal, 0.88 V) reads as the run's length (t_end - t_event).
-  Live check: the output at t_event within 5 % of FS of v_before_ideal, else no figure.
-  Prints settle_us (first stem, the up step) and settle_down_us (second stem).
-startup: from t_event (start of the 1 us rail ramp 0 -> 9 V) until the output stays within
-  1 % of FS of its value at the end of the run. A final value more than 3 % of FS from
-  v_after_ideal reads as the run's length. Prints startup_<stem>_us for each stem and
-  startup_us, the worst of them.
-
-"Stays within" is the last time the output leaves the band (found between samples by linear
-interpolation), not its first crossing. On anything it cannot read, or a channel that does not
-run, it prints one line on stderr, no figure at all, and exits 1 (2 for a wrong command line).
-"""
+"""Settling and start-up figures"""
 import math
 import os
 import re
@@ -142,6 +117,7 @@ def fmt(value):
 
 
 def main(argv):
+    # Check the command line
     if len(argv) < 2 or argv[0] not in ("settle", "startup"):
         fail(USAGE, 2)
     mode, stems = argv[0], argv[1:]
@@ -154,6 +130,7 @@ def main(argv):
     if not run_dir:
         fail("SIGNOFF_DIR is not set")
 
+    # Read the waves and time them
     waves = [load(run_dir, stem) for stem in stems]
     figures = {}
     if mode == "settle":
@@ -166,6 +143,9 @@ def main(argv):
     for name, value in figures.items():
         if not math.isfinite(value):
             fail(f"{name} is not finite")
+
+    # Print the figures, progress on stderr
+    print(f"timing_figures: {mode} from {', '.join(stems)}, printing {len(figures)} figures", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {fmt(value)}")
 

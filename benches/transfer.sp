@@ -1,28 +1,29 @@
-railsense transfer: nine load currents 0.44..2.2 A, shunt to buffered output
+railsense transfer: shunt to output transfer
 .include ../ip/railsense.spice
-* Rail through its source impedance; shunt exact; the load a current sink with 1 us edges.
+* Rail, shunt and load
 Vrail rail0 0 {vrail}
 Rsrc  rail0 rsp 20m
 Rsh   rsp rsn 25m
-* Staircase 0.44 -> 2.2 A in 0.22 A steps: 1 us edges, the first dwell 100 us (start-up), then 50 us each.
+* Staircase 0.44 -> 2.2 A in 0.22 A steps, first dwell 100 us for start-up
 Iload rsn 0 PWL(0 0.44 100u 0.44 101u 0.66 151u 0.66 152u 0.88 202u 0.88 203u 1.10 253u 1.10 254u 1.32
 + 304u 1.32 305u 1.54 355u 1.54 356u 1.76 406u 1.76 407u 1.98 457u 1.98 458u 2.2 508u 2.2)
-* Buffer supply from {vdd} through 1 Ohm; IBIAS 1 uA from VDD with 50 MOhm || 1 pF at the pin.
+* Supply and bias
 Vvdd  vdd0 0 {vdd}
 Rvdd  vdd0 vdd 1
 Ibias vdd ibias 1u
 Rib   ibias 0 50meg
 Cib   ibias 0 1p
 Xdut  rsp rsn out ibias vdd 0 railsense
-* The ADC's sampling capacitor.
+* ADC sampling capacitor
 Cout  out 0 2p
-* 1 in a mismatch sample (the kit's _mm section sets MC_MM_SWITCH), else 0: the live window depends on it.
+* Mismatch flag, set by the kit's _mm section
 Vmm   mmflag 0 {MC_MM_SWITCH}
 .save v(out) v(mmflag)
 .control
 set num_threads=1
+echo "transfer: running the staircase"
 tran 100n 508u
-* Each level's output: the mean over the last 5 us of its dwell (ends at 100u + 51u k).
+* Average the last 5 us of each level
 let vout_v = vector(9)
 let k = 0
 while k lt 9
@@ -38,7 +39,8 @@ while k lt 9
   let k = k + 1
 end
 let mmv = v(mmflag)[0]
-* The table for transfer_figures.py (it does the live check, DR8, and the figures): i_a vout_v mm.
+* Write the table for transfer_figures.py, which does the live check (DR8)
+echo "transfer: writing transfer.dat"
 setplot new
 let i_a = 0.44 + 0.22 * vector(9)
 let vout_v = tran1.vout_v

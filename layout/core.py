@@ -638,7 +638,7 @@ def sense_hp():
                     metal1_to_metal2(leaf, centre - 0.2, low, centre + 0.2, high)
             metal2_to_metal3(leaf, *verticals[net][:1], low, verticals[net][1], high)
 
-    # Bring dp1, dp4 and va out on metal3 to the upper edge; va also holds the tap ring
+    # Bring dp1, dp4 and va to the upper edge on metal3
     for net, (left, right_edge) in verticals.items():
         leaf.box(METAL3, left, lower["diffusion"][1] + 1.0, right_edge, outer[3])
         leaf.label(METAL3, net, (left + right_edge) / 2, outer[3] - HV_RING / 2)
@@ -703,7 +703,7 @@ def isolated_pair(leaf, centres, y):
     leaf.box(NWELL, holes[0][2], inner_bottom, holes[1][0], inner_top)
     ring_metal = (outer[1] + (ring - HV_RING) / 2, outer[3] - (ring - HV_RING) / 2)
 
-    # Draw the matched pair: a p-tap under each device, its source tied to it, its gate pad up to the ring
+    # Draw the matched pair, each on its own p-tap
     pair = {}
     for centre, (name, drain, source) in zip(centres, (("XHN2", "g", "n2"), ("XHN3", "d3", "n3"))):
         x = centre - w / 2
@@ -922,7 +922,7 @@ def sense_core():
         metal1_to_metal2(leaf, bar[0] + 0.5, bar[1], bar[2] - 0.5, bar[3])
     leaf.box(METAL2, d3_bars[0][0] + 0.5, d3_bars[0][1], d3_bars[-1][2] - 0.5, d3_bars[-1][3])
 
-    # Raise each source strip to its bus over the ring; the two buses have one length and width
+    # Raise the sources to matched buses over the ring
     rsn_bus = (hp_ring[3] + 0.3, hp_ring[3] + 0.3 + SENSE_CORE_LINE)
     va_bus = (rsn_bus[1] + 0.4, rsn_bus[1] + 0.4 + SENSE_CORE_LINE)
     va_centre = (va_bus[0] + va_bus[1]) / 2
@@ -979,7 +979,7 @@ def sense_core():
     vertical(METAL3, vcasn_x, ring_bottom, vcasn_y)
     leaf.label(METAL3, "vcasn", vcasn_x, ring_bottom + ring / 2)
 
-    # Place the start-up devices beside the cascodes, MK1 facing MK0 so that their gates meet
+    # Place the start-up devices, MK1 facing MK0 so that their gates meet
     mk0_w, mk0_l = units["MK0"]
     mk_w, mk_l = units["MK"]
     mk_y = low_columns
@@ -997,7 +997,7 @@ def sense_core():
         leaf.box(METAL1, bar[0], tap_y + 0.1, bar[2], bar[3])
     leaf.box(METAL1, padd[0], tap_y + 0.1, padd[2], padd[3])
 
-    # Join MK0's drain and both vsu gates, and bring vsu down to the mirror's line and the bottom edge
+    # Join the vsu gates and bring vsu down
     top0 = strip_of(mk0, "vsu")
     leaf.box(METAL1, top0[0], pad0[3] - 0.3, pad0[2], top0[3])
     leaf.box(METAL1, pad0[0], pad0[1], pad1[2], pad0[3])
@@ -1064,7 +1064,7 @@ def sense_core():
     metal2_to_metal3(leaf, *square(va_drop, va_centre))
     print(f"  sense_core: clamp n-well at va {cl_well[2] - cl_well[0]:.2f} x {cl_well[3] - cl_well[1]:.2f} um")
 
-    # Place the MIM caps side by side on one bottom plate at vss, on the tap bar left of the vcasn line
+    # Place the MIM caps on one vss bottom plate
     cn_w, cn_l = units["CN"]
     cap_right = vcasn_x - half - 1.5
     cap_y = tap_y
@@ -1086,7 +1086,7 @@ def sense_core():
     if y - 0.5 < drain_y - half:
         raise ValueError("sense_core: XCN3's exit passes under the foot of the n3 line")
 
-    # Draw the guard ring at vss around the widest of the rows, the caps and the clamp's well
+    # Draw the vss guard ring
     left = min(hp_ring[0] - 0.8, mirror[0]["box"][0] - 1.5, caps[0][0] - 1.0)
     right = max(hp_ring[2] + 0.8, mirror[-1]["box"][2] + 1.5, cl_ring[2] + 0.8)
     guard = (left - ring, ring_bottom, right + ring, va_bus[1] + 0.5 + ring)
@@ -1109,7 +1109,7 @@ def sense_core():
     tap_bar(leaf, inner_left, upper_tap, inner_right, upper_tap + HOLE_TAP, "p")
     leaf.label(METAL1, "vss", guard[0] + ring / 2, (guard[1] + guard[3]) / 2)
 
-    # Pin rsp from the ring, and the va and rsn lines alike in layer, width and length, at the top edge
+    # Pin rsp, va and rsn at the top edge, va and rsn alike in layer, width and length
     top_pin = guard[3] - SENSE_CORE_LINE / 2
     stack(leaf, hp_ring[0], hp_ring[3] - 1.5, hp_ring[0] + HV_RING, hp_ring[3] - HV_RING, 1, 3)
     leaf.box(METAL3, hp_ring[0], hp_ring[3] - 1.5, hp_ring[0] + HV_RING, guard[3])
@@ -1140,7 +1140,7 @@ def sense_core():
     return leaf
 
 
-# core: floor plan of the three leaves and the routes between them
+# core floor plan
 
 FLOORPLAN_GAP = 6.0
 # Sheet resistance in Ohm/sq, and area (aF/um2) and fringe (aF/um an edge) capacitance to the substrate
@@ -1150,7 +1150,7 @@ ROUTE_LAYERS = {
     METAL2: ("met2", 0.125, 17.5, 37.76),
     METAL3: ("met3", 0.047, 12.37, 40.99),
 }
-# Route widths: R_K's supply wide, the Va force line for I1 + I4, the Kelvin pair and IOUT at 1 um
+# Route widths
 RK_WIDTH = 6.0
 FORCE_WIDTH = 3.0
 SENSE_WIDTH = 1.0
@@ -1200,8 +1200,7 @@ def place(leaf, name, trans):
 def core():
     leaf = Leaf("core")
 
-    # Place the leaves side by side, tops aligned: rarray flipped so its pins face up, sense_hp turned so
-    # its pins face sense_core
+    # Place the leaves, tops aligned, pins facing the channel
     layouts = {}
     for name in ("rarray", "sense_core", "sense_hp"):
         layout = db.Layout()
@@ -1248,7 +1247,7 @@ def core():
     leaf.label(METAL3, "rsp", x, channel_top - 0.5)
     record("RRK", "rsp - rarray rsp", [(METAL3, RK_WIDTH, length)])
 
-    # Tie the offset pair's n-well to rsp on metal4, over everything; it carries only the well's leakage
+    # Tie the offset pair's n-well to rsp on metal4, a leakage path only
     x_core, y_core = pin(core_pins, "rsp")
     metal3_to_metal4(leaf, x - 1.0, channel_top - 1.0, x + 1.0, channel_top)
     metal3_to_metal4(leaf, x_core - 0.25, y_core - 0.5, x_core + 0.25, y_core + 0.5)
@@ -1263,7 +1262,7 @@ def core():
     length = route(leaf, METAL3, SENSE_WIDTH, sense)
     record("RVAS", "rarray va - sense_core va", [(METAL3, SENSE_WIDTH, length)])
 
-    # Run the rsn line from sense_core's rsn up, across and up to its pin, the Va sense line's steps in turn
+    # Run the rsn line in the Va sense line's steps
     x_core, _ = pin(core_pins, "rsn")
     run = sense[2][0] - sense[1][0]
     rise = sense[1][1] - sense[0][1]

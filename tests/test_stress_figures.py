@@ -1,18 +1,4 @@
-"""Known answers for benches/stress_figures.py.
-
-Each case in tests/cases/stress/CASE holds a netlist (run.sp) and a hand-written wave file
-(wave.dat, in the deck's `wrdata ... all` format). Case "known": XN1 (nfet, d=rsp g=g s=0) and XP1
-(pfet written drain-source reversed, d=rsp g=c s=0; its physical source is the higher end, rsp;
-taken as written, its |Vgs| would read max |c| = 7.0):
-  XN1 |Vgs| = max |g| = 3.2, |Vds| = max |rsp| = 9.0
-  XP1 |Vgs| = max |c - rsp| = 2.5 (at 1 us), |Vds| = 9.0
-so vgs_max_v = 3.2, vds_max_v = 9.0, hv_devices = 2; its 1.8 V device XL1 (d=rsp g=c s=0) gives
-lv_vgs_max_v = max |c| = 7.0 and lv_vds_max_v = 9.0.
-Case "lv" (and "lv_swapped", the same devices listed in the other order): XL1 (nfet_01v8, d=n2 g=n3
-s=0) has |Vgs| 1.5 and |Vds| 2.3; XL2 (pfet_01v8_lvt, d=0 g=0 s=n1) has |Vgs| = |Vds| = 2.1, so the
-worst |Vgs| is XL2's 2.1 and the worst |Vds| XL1's 2.3; HV XH1 (d=n1 g=n2 s=0): 2.3 and 2.1.
-A case whose answer is None must exit non-zero with no figure printed.
-"""
+"""Known answers for stress_figures.py"""
 import shutil
 import subprocess
 import sys
@@ -25,11 +11,16 @@ SCRIPT = ROOT / "benches" / "stress_figures.py"
 CASES = ROOT / "tests" / "cases" / "stress"
 TOL = 1e-4
 
+# An answer of None must fail with no figure printed.
 KNOWN = {
+    # |Vgs|, |Vds| in V: XN1 (nfet) 3.2, 9.0. XP1 (pfet) is written drain-source reversed, so its source
+    # is the higher end, rsp: 2.5, 9.0 (|Vgs| 7.0 taken as written). The 1.8 V XL1: 7.0, 9.0.
     "known": {"vgs_max_v": 3.2, "vds_max_v": 9.0, "hv_devices": 2,
               "lv_vgs_max_v": 7.0, "lv_vds_max_v": 9.0, "lv_devices": 1},
+    # |Vgs|, |Vds| in V: XL1 (nfet_01v8) 1.5, 2.3, XL2 (pfet_01v8_lvt) 2.1, 2.1, HV XH1 2.3, 2.1
     "lv": {"vgs_max_v": 2.3, "vds_max_v": 2.1, "hv_devices": 1,
            "lv_vgs_max_v": 2.1, "lv_vds_max_v": 2.3, "lv_devices": 2},
+    # lv with the devices listed in the other order
     "lv_swapped": {"vgs_max_v": 2.3, "vds_max_v": 2.1, "hv_devices": 1,
                    "lv_vgs_max_v": 2.1, "lv_vds_max_v": 2.3, "lv_devices": 2},
     "missing_node": None,  # the wave lacks node c: no figure

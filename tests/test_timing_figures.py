@@ -1,11 +1,4 @@
-"""Known answers for benches/timing_figures.py, and its three planted faults.
-
-The waves in tests/cases/timing/STEM.dat (+ STEM.meta) are in the decks' format. Each is either
-piecewise linear, so the last exit from the band is exact under linear interpolation, or an
-exponential approach sampled at tau/80 up to 6 tau (the answer tau * ln(span / band), with the
-run's tiny unfinished tail in the final value counted). FS = 1.1 V; the band is 1 % of the step
-(settle) or 1 % of FS = 11 mV (startup). An answer of None: exit non-zero, no figure printed.
-"""
+"""Known answers for timing_figures.py and its planted faults"""
 import math
 import os
 import subprocess
@@ -34,7 +27,9 @@ def settle_exp(tau_us):  # a 0.88 V step at t_event, run 30 us after it; band 1 
     return exp_settle(tau_us, 30, 0.88, 0.01 * (0.88 - tail))
 
 
-# case: (arguments, answer)
+# case: (arguments, answer), None for a failure with no figure printed. The waves are piecewise linear,
+# exact under linear interpolation, or exponentials sampled at tau/80 up to 6 tau. The band is 1 % of the
+# step (settle) or 11 mV (startup).
 KNOWN = {
     # up: tau 1 us, 0.22 -> 1.1 V; down: tau 2 us, 1.1 -> 0.22 V; answers ~ tau * ln(100)
     "settle_exp": (["settle", "up_exp", "down_exp"],

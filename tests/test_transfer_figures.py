@@ -1,10 +1,4 @@
-"""Known answers for benches/transfer_figures.py, and its three planted faults.
-
-Each case in tests/cases/transfer/CASE/transfer.dat is a table in the deck's format (ngspice
-wrdata, the scale i_a repeated first) with an output built from a formula, so each figure has an
-exact answer. R_shunt = 0.025 Ohm, ideal 0.5 V/A, FS = 1.1 V; I = 0.44, 0.66 ... 2.2 A.
-A case whose answer is None must exit non-zero with no figure printed.
-"""
+"""Known answers for transfer_figures.py and its planted faults"""
 import os
 import subprocess
 import sys
@@ -20,6 +14,8 @@ CASES = ROOT / "tests" / "cases" / "transfer"
 WORKERS = min(6, os.cpu_count() or 1)  # cases run side by side, each a subprocess
 TOL = 1e-5  # in the figure's own unit (%, % FS, mV, V/A); the script prints 6 decimals
 
+# Output tables built from a formula, so each figure has an exact answer. I = 0.44 ... 2.2 A,
+# ideal 0.5 V/A, FS = 1.1 V. An answer of None must fail with no figure printed.
 KNOWN = {
     # V = 0.5 I
     "ideal": {"gain_err_pct": 0.0, "nonlin_pct": 0.0, "offset_mv": 0.0, "worst_err_pct": 0.0,

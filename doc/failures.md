@@ -217,3 +217,17 @@ rest on schematics). Every corner's VDD and rail as named; ramp and the phase ma
 Every locked row these benches feed is met at every crossing. The modes bench's start-up reads
 26.2..56.2 us and its peak-to-peak 24..45 mV there, the same misses as at the three corners
 (signoff/pending). Nothing was mended for the crossings, so no case was added as a row.
+
+### Mirror drawn 1:8 as the model's planted fault left the channel dead to every bench (model bench, tt, signoff sim)
+Cause: one output unit fewer is -11 % of gain, 61 mV off at 1.1 A, outside the 5 % FS live window
+that every bench checks first, so the model bench printed no figure and signoff would count no
+catch. Fix: the planted slip is the PMOS input unit drawn w=13 in place of 12 (about -8 % of
+gain, 42 mV at 1.1 A). The fitted gain reads -6.3..-7.0 % and model_own_gain catches it (signoff
+run, faults).
+
+### Model's down step slower than the channel's (model records, tt)
+The model settles from 2.2 to 0.44 A in 21.1 us at tt (project limit 20 us), against 19.4 us for
+the channel at its worst corner (step, ss_cold, 125 C, extracted core). Cause: the loop pole is a
+power law in the shunt voltage fitted on 10 % steps, and the channel's large down step is faster
+at its tail than the small-step pole at 0.44 A suggests. Not mended: the model's rows judge gain
+only, and the records say so.
