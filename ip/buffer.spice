@@ -32,6 +32,7 @@ XMN6 out x vss vss sky130_fd_pr__nfet_01v8 w=260 l=1 ad=75.4 as=75.4 pd=520.58 p
 * Miller compensation
 * Rz above 1/gm6 moves the right-half-plane zero into the left half plane
 XRZ x z vss sky130_fd_pr__res_high_po w=1 l=25
+* Cc 1.8 pF, for 60 deg of phase margin into 2 pF
 XCC z out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * wire load estimate: x runs MN4/MP1 drains to the MN6 gate and Rz (~40 um of met1)
 Cw_x x vss 5f

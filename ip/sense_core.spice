@@ -43,6 +43,7 @@ XMNKc vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps
 XMNKd vsu m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Va-D3 clamp, own n-well at Va (DR4)
+* Three minimum HV diodes in series, 3.5..4 V, pA at 1 V
 XCL1 c1 c1 va va sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XCL2 c2 c2 c1 va sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XCL3 d3 d3 c2 va sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3

@@ -209,7 +209,7 @@ tracks its mirror over temperature and the systematic offset stays small.
 ### Bias
 
 IBIAS (1 uA) enters the NMOS diode MNB0, and NMOS copies of it feed three PMOS diodes. MPB sets
-VBP, which biases the buffer and sources 1 uA for the output mirror's cascode follower and about
+VBP, which biases the buffer and sources 1 uA for the output mirror's cascode follower and, by design, about
 0.2 uA for the start-up feed VSU. MPCP sets VCASP for the output mirror's cascodes. VCASN must come
 from the rail, because VDD at 1.62 V cannot hold an HV cascode over a 01v8 diode at -40 C. The
 third copy, behind an HV NMOS cascode whose gate is at VDD, draws the reference of an HV PMOS
@@ -223,7 +223,7 @@ and HN3 turn on.
 I2 and I3 scale with I1, so the loop also balances with every current at zero, and the rail ramp
 couples D3 up with Va through the gates of HP1 and HP4. The loop is off after every ramp. The
 start-up kick feeds VSU into an HV NMOS diode (MK0) that MK1 mirrors 4:1 as a sink of about
-0.8 uA on D3. MNK, a four-unit copy of I1, pulls VSU down once I1 exceeds about 10 % of its
+0.8 uA on D3 (by design, from VSU's 0.2 uA). MNK, a four-unit copy of I1, pulls VSU down once I1 exceeds, by design, about 10 % of its
 0.44 A value, which turns the kick off. A matched dummy (MKD) puts the same off-state leakage on
 G as MK1 puts on D3.
 
@@ -278,7 +278,7 @@ units together. Their n-well is at Va, so the impact-ionisation current of the H
 
 | port | direction | description |
 |---|---|---|
-| iin | input | I4 (2.0..9.8 uA at tt) into MNI, four units of MN1's size |
+| iin | input | I4 (2.0..9.8 uA by design) into MNI, four units of MN1's size |
 | vload | output | (9/4) I4 into R_L and the buffer input, 0.11..0.55 V |
 | vcasp | input | Gate of the PMOS cascodes, from the bias block |
 | vcasn_lv | input | About 1 uA from the bias block. The lvt follower MPF sets it to V(iin) + VSG, so the NMOS cascode MNC holds the 4:1 output's drain near V(iin) |
@@ -298,7 +298,7 @@ gates and the VCASN replica.
 | ibias | input | 1 uA into the diode MNB0 |
 | rsp | supply | Rail feed of the VCASN replica |
 | vcasn | output | Gate of the HV cascodes in the sense stage |
-| vsu | output | About 0.2 uA into the start-up diode MK0 |
+| vsu | output | About 0.2 uA (by design) into the start-up diode MK0 |
 | vbp | output | Gate of the PMOS diode MPB (W = 2 um, L = 2 um at 1 uA), the buffer's current reference |
 | vcasp | output | Gate of the output mirror's PMOS cascodes |
 | vcasn_lv | output | About 1 uA into the output mirror's follower MPF |
