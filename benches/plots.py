@@ -8,6 +8,7 @@ import sys
 import tomllib
 
 import numpy as np
+from transfer_figures import read_table as read_columns
 
 try:
     import matplotlib
@@ -40,26 +41,12 @@ def say(text):
 
 
 def read_table(path, names):
-    """Columns of an ngspice wrdata file, picked by the header's names."""
-    if not os.path.isfile(path):
-        fail(f"no data file {path}")
-    with open(path) as f:
-        lines = [line.split() for line in f if line.strip()]
-    if len(lines) < 3:
-        fail(f"{path} holds fewer than two rows")
-    header = lines[0]
-    for name in names:
-        if name not in header:
-            fail(f"{path} has no column {name}")
-    try:
-        data = np.array([[float(x) for x in row] for row in lines[1:]])
-    except ValueError:
-        fail(f"{path} holds a line that is not numeric")
-    if data.ndim != 2 or data.shape[1] != len(header):
-        fail(f"{path} has rows of another width than its header")
-    if not np.all(np.isfinite(data)):
-        fail(f"{path} holds a NaN or an infinite value")
-    return [data[:, header.index(name)] for name in names]
+    """Named columns of an ngspice wrdata file, read as the transfer bench's script reads them."""
+    columns = read_columns(path)
+    missing = [name for name in names if name not in columns]
+    if missing:
+        fail(f"{path} has no column {', '.join(missing)}")
+    return [columns[name] for name in names]
 
 
 def read_meta(path, name):

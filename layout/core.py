@@ -67,6 +67,7 @@ GATE_TO_CONTACT = 0.08
 POLY_CONTACT_TO_DIFF = 0.25
 POLY_OVERHANG = 0.2
 GATE_CONTACT_ROWS = 2
+GATE_PAD = GATE_CONTACT_ROWS * 0.17 + (GATE_CONTACT_ROWS - 1) * 0.17
 
 # Wells and rings of HV devices
 HV_TAP_TO_DEVICE = 0.6
@@ -211,6 +212,17 @@ def implants(leaf, kind, thick, x0, y0, x1, y1):
         leaf.box(HV_NMOS_IMPLANT, x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
 
 
+def gate_contact(low, high, after):
+    """Contact and poly extents of a gate contacted beside the diffusion low..high, past high or below low."""
+    if after:
+        contact_low = high + POLY_CONTACT_TO_DIFF
+        contact_high = contact_low + GATE_PAD
+        return contact_low, contact_high, low - POLY_OVERHANG, contact_high + 0.08
+    contact_high = low - POLY_CONTACT_TO_DIFF
+    contact_low = contact_high - GATE_PAD
+    return contact_low, contact_high, contact_low - 0.08, high + POLY_OVERHANG
+
+
 def mos_row(leaf, x, y, nets, width, length, kind="p", thick=True, gate_side="top"):
     """one diffusion with len(nets) - 1 gates from its lower left corner (x, y), gates vertical;
     nets names each source or drain strip from left to right"""
@@ -230,16 +242,7 @@ def mos_row(leaf, x, y, nets, width, length, kind="p", thick=True, gate_side="to
 
     # Draw the gates and contact them on one side
     gate_boxes = []
-    rows = GATE_CONTACT_ROWS
-    pad = rows * 0.17 + (rows - 1) * 0.17
-    if gate_side == "top":
-        contact_low = y + width + POLY_CONTACT_TO_DIFF
-        contact_high = contact_low + pad
-        poly_low, poly_high = y - POLY_OVERHANG, contact_high + 0.08
-    else:
-        contact_high = y - POLY_CONTACT_TO_DIFF
-        contact_low = contact_high - pad
-        poly_low, poly_high = contact_low - 0.08, y + width + POLY_OVERHANG
+    contact_low, contact_high, poly_low, poly_high = gate_contact(y, y + width, gate_side == "top")
     for left in gate_starts:
         leaf.box(POLY, left, poly_low, left + length, poly_high)
         leaf.cuts(LICON, left + 0.1, contact_low, left + length - 0.1, contact_high, LICON_CUT)
@@ -361,19 +364,11 @@ def mos_column(leaf, x, y, nets, gates, width, length, kind="n", thick=True, pad
         strips.append((net, bar))
 
     # Draw the gates and contact them beside the diffusion, on one side or on each gate's own
-    pad = GATE_CONTACT_ROWS * 0.17 + (GATE_CONTACT_ROWS - 1) * 0.17
     sides = [pad_side] * count if isinstance(pad_side, str) else list(pad_side)
     spans = []
     left, right = x, x + width
     for net, side, bottom in zip(gates, sides, gate_starts):
-        if side == "right":
-            contact_low = x + width + POLY_CONTACT_TO_DIFF
-            contact_high = contact_low + pad
-            poly_low, poly_high = x - POLY_OVERHANG, contact_high + 0.08
-        else:
-            contact_high = x - POLY_CONTACT_TO_DIFF
-            contact_low = contact_high - pad
-            poly_low, poly_high = contact_low - 0.08, x + width + POLY_OVERHANG
+        contact_low, contact_high, poly_low, poly_high = gate_contact(x, x + width, side == "right")
         left, right = min(left, poly_low), max(right, poly_high)
         leaf.box(POLY, poly_low, bottom, poly_high, bottom + length)
         leaf.cuts(LICON, contact_low, bottom + 0.1, contact_high, bottom + length - 0.1, LICON_CUT)
@@ -386,7 +381,7 @@ def mos_column(leaf, x, y, nets, gates, width, length, kind="n", thick=True, pad
             spans.append([net, bottom, bottom + length, contact_low])
     pads = []
     for net, low, high, contact_low in spans:
-        pads.append((net, leaf.box(METAL1, contact_low - 0.03, low, contact_low + pad + 0.03, high)))
+        pads.append((net, leaf.box(METAL1, contact_low - 0.03, low, contact_low + GATE_PAD + 0.03, high)))
     print(f"  {leaf.name}: {'HV ' if thick else ''}{kind}fet column w={width} l={length} x {count} "
           f"at ({x:.2f}, {y:.2f})")
     return {

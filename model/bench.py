@@ -29,14 +29,14 @@ def progress(text):
 
 def environment():
     """The run folder, header and netlist that signoff gives a command bench."""
-    names = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("dir", "header", "netlist")}
-    absent = [f"$SIGNOFF_{key.upper()}" for key, value in names.items() if not value or not Path(value).is_file()
-              and key != "dir"]
+    folder, header, netlist = (os.environ.get(f"SIGNOFF_{key}", "") for key in ("DIR", "HEADER", "NETLIST"))
+    if not folder or not Path(folder).is_dir():
+        raise BenchError("no $SIGNOFF_DIR: this bench runs under signoff")
+    absent = [name for name, path in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist))
+              if not path or not Path(path).is_file()]
     if absent:
-        raise BenchError(f"{', '.join(absent)} missing: this bench runs under signoff")
-    if not Path(names["dir"]).is_dir():
-        raise BenchError(f"no run folder {names['dir']}")
-    return Path(names["dir"]), Path(names["header"]), Path(names["netlist"])
+        raise BenchError(f"{', '.join(absent)} missing")
+    return Path(folder), Path(header), Path(netlist)
 
 
 def write_deck(folder, name, header, netlist, extra=""):
