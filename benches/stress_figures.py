@@ -1,4 +1,5 @@
 """Device stress figures"""
+import io
 import os
 import re
 import sys
@@ -127,12 +128,19 @@ def devices(top, subckts):
 def read_wave(path):
     if not os.path.isfile(path):
         fail(f"no wave file {path}")
-    with open(path) as f:
+    with open(path, errors="replace") as f:
         names = f.readline().split()
-        try:
-            data = np.loadtxt(f, ndmin=2)
-        except ValueError as error:
-            fail(f"{path} is not numeric: {error}")
+        body = f.read()
+    if not names:
+        fail(f"{path} is empty or its first line is blank")
+
+    # Fail on a header alone here, because numpy only warns on it
+    if not body.strip():
+        fail(f"{path} has a header and no values")
+    try:
+        data = np.loadtxt(io.StringIO(body), ndmin=2, comments=None)
+    except ValueError as error:
+        fail(f"{path} is not numeric: {error}")
     if data.shape[0] < 2 or data.shape[1] != len(names):
         fail(f"{path} has {data.shape} values for {len(names)} names")
     if not np.all(np.isfinite(data)):

@@ -29,6 +29,18 @@ KNOWN = {
     # V = 0.5 I + 5 mV/A^2 (I - 0.44)(2.2 - I): ideal endpoints, a bow of 5 mV * 0.88^2 =
     # 3.872 mV at 1.32 A, so 0.352 % FS from both the endpoint line and the ideal line
     "bow": {"gain_err_pct": 0.0, "nonlin_pct": 0.352, "offset_mv": 0.0, "worst_err_pct": 0.352},
+    # V = 0.5 I - 5 mV/A^2 (I - 0.44)(2.2 - I): the bow turned into a sag, 3.872 mV low at 1.32 A
+    "sag": {"gain_err_pct": 0.0, "nonlin_pct": 0.352, "offset_mv": 0.0, "worst_err_pct": 0.352},
+    # u = (I - 0.44) / 1.76, V = 0.5 I + 4.4 mV * 8^8/7^7 * u^7 (1 - u): ideal endpoints and a bow
+    # whose peak, at u = 7/8 (1.98 A), is exactly 4.4 mV, so 0.4 % FS. It is under 0.36 mV up to
+    # 1.32 A
+    "bow_high_end": {"gain_err_pct": 0.0, "nonlin_pct": 0.4, "offset_mv": 0.0, "worst_err_pct": 0.4},
+    # the mirror, V = 0.5 I + 4.4 mV * 8^8/7^7 * u (1 - u)^7: 4.4 mV at u = 1/8 (0.66 A), under
+    # 0.36 mV from 1.32 A
+    "bow_low_end": {"gain_err_pct": 0.0, "nonlin_pct": 0.4, "offset_mv": 0.0, "worst_err_pct": 0.4},
+    # V = 0.495 I: -1.0 % gain; worst error 0.005 * 2.2 / 1.1 = 1.0 % FS at 2.2 A
+    "gain_minus1pct": {"gain_err_pct": -1.0, "nonlin_pct": 0.0, "offset_mv": 0.0,
+                       "worst_err_pct": 1.0, "gain_v_per_a": 0.495},
     # mismatch sample, V = 0.51 I - 7 mV * (0.51 / 0.025): 12 % FS low at 1.1 A, live (inside
     # 25 %), so it prints; worst error |0.0044 - 0.1428| V at 0.44 A
     "mismatch_large_offset": {"gain_err_pct": 2.0, "nonlin_pct": 0.0, "offset_mv": -7.0,
@@ -53,6 +65,10 @@ PLANTED = {
     "transfer_swapped_sign": ["offset_plus2mv", "mismatch_large_offset"],
     "transfer_doubled_gain": ["ideal", "gain_plus1pct", "offset_plus2mv"],
     "transfer_missing_netlist": ["missing_file"],
+    "transfer_nonlin_no_abs": ["sag"],
+    "transfer_nonlin_first_five": ["bow_high_end"],
+    "transfer_nonlin_last_five": ["bow_low_end"],
+    "transfer_gain_err_abs": ["gain_minus1pct"],
 }
 
 
