@@ -10,6 +10,7 @@ OSDI := build/model/railsense.osdi
 deps:
 	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || python3 -m pip install -q numpy scipy pytest
 	@$(LAYOUT_PY) -c 'import klayout.db' 2>/dev/null || $(LAYOUT_PY) -m pip install -q klayout
+	@python3 -c 'import klayout.db' 2>/dev/null || python3 -m pip install -q klayout
 
 # The channel at typical
 sim: deps layout
@@ -24,9 +25,10 @@ pytest: deps
 signoff: deps layout model
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
-# Drawn core: build/gds, and the PNGs in doc/
+# Drawn core in build/gds, with the resistance of every current path inside a leaf
 layout: deps
 	$(LAYOUT_PY) layout/core.py
+	python3 layout/paths.py
 
 layout-plots: layout
 	klayout -zz -r layout/plot.py

@@ -17,7 +17,8 @@ Vi      d3y d3x dc 0 ac 1
 Ii      0 d3x dc 0 ac 0
 Xhp     dp1 dp4 d3y vafs 0 sense_hp
 Xwire   rsp rk va vas vaf vafs rsn rsns iout ioc vcasn 0 sense_wiring
-Xrarray rk va vaf vload 0 rarray
+Xrarray rk va vaf vlr vlf 0 rarray
+Xrwire  vlr vload vlf 0 rarray_wiring
 Xmirror iout vload vcasp vcasn_lv vdd 0 outmirror
 Xbias   ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
 Xbuffer vload out vbp vdd 0 buffer

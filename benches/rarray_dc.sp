@@ -3,7 +3,8 @@ railsense rarray_dc: array ratio
 * The ratio is of the endpoint slopes, so a fixed drop in either path cancels.
 Vrail rail0 0 {vrail}
 Rsrc  rail0 rsp 20m
-Xdut  rsp va vaf vload 0 rarray
+Xdut  rsp va vaf vload vlo 0 rarray
+Vlo   vlo 0 0
 * Force current out of vaf, va only senses
 Ik    vaf 0 dc 4.4u
 Rkp   vaf 0 1g

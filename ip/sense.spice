@@ -10,21 +10,27 @@ Xwire rsp rk va vas vaf vafs rsn rsns iout ioc vcasn vss sense_wiring
 
 * Routes as drawn in the floor plan
 * RSP to R_K, wide, as 1 Ohm in series with R_K is -0.04 % of gain
-RRK  rsp rk  sky130_fd_pr__res_generic_m3 w=6 l=13.25
+RRK  rsp rki sky130_fd_pr__res_generic_m3 w=6 l=13.25
+* rarray's own paths in series with R_K, as met1 squares
+* From the drawn geometry (layout/paths.py): rsp feed, va strap and half of each branch link, 0.939 Ohm
+RRKI rki rk  sky130_fd_pr__res_generic_m1 w=1 l=7.51
 * Kelvin pair, drawn alike so that their I2 = I3 drops cancel
-RVAS va  vas  sky130_fd_pr__res_generic_m3 w=1 l=80.88
-RRSN rsn rsns sky130_fd_pr__res_generic_m3 w=1 l=80.88
+RVAS va  vasr  sky130_fd_pr__res_generic_m3 w=1 l=80.88
+RRSN rsn rsnsr sky130_fd_pr__res_generic_m3 w=1 l=80.88
+* Their runs inside sense_core to HP2's and HP3's sources, as met1 squares (layout/paths.py)
+RVASI vasr  vas  sky130_fd_pr__res_generic_m1 w=1 l=23.28
+RRSNI rsnsr rsns sky130_fd_pr__res_generic_m1 w=1 l=16.86
 * Va force line to HP1/HP4
-RVAF vaf vafs sky130_fd_pr__res_generic_m2 w=3 l=131.02
+RVAF vaf vafs sky130_fd_pr__res_generic_m2 w=3 l=132.62
 * IOUT to the floor plan's edge
-RIO  ioc iout sky130_fd_pr__res_generic_m3 w=1 l=18.74
+RIO  ioc iout sky130_fd_pr__res_generic_m3 w=1 l=17.55
 
 * Route capacitance as drawn
-Cw_rk   rk   vss 2.07f
+Cw_rk   rki  vss 2.07f
 Cw_vas  vas  vss 7.63f
 Cw_rsns rsns vss 7.63f
-Cw_vafs vafs vss 16.77f
-Cw_iout iout vss 1.77f
+Cw_vafs vafs vss 16.98f
+Cw_iout iout vss 1.66f
 
 * HP1/HP4 n-well at Va, for its leakage
 * The kit has no n-well diode for ngspice, so its deep n-well diode stands in. Its capacitance

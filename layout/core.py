@@ -1,5 +1,6 @@
 # Drawn core leaves
 
+import json
 import os
 import sys
 
@@ -44,6 +45,15 @@ METAL3 = (70, 20)
 VIA3 = (70, 44)
 METAL4 = (71, 20)
 MIM_TOP = (89, 44)
+# The kit's waffle-drop layers, each with the drawn layers whose fill it keeps out
+FILL_BLOCKS = {
+    (62, 24): [METAL1],
+    (105, 52): [METAL2],
+    (107, 24): [METAL3],
+    (112, 4): [METAL4, MIM_TOP],
+}
+FILL_BLOCK_CLEARANCE = 0.5
+
 LABELS = {LOCAL: (67, 5), METAL1: (68, 5), METAL2: (69, 5), METAL3: (70, 5), METAL4: (71, 5)}
 
 # Cuts: size, space and the metal's inset around them
@@ -92,6 +102,8 @@ class Leaf:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
+        self.terminals = {}
+        self.fill_areas = []
 
     def shapes(self, layer):
         return self.cell.shapes(self.layout.layer(*layer))
@@ -102,8 +114,16 @@ class Leaf:
         self.shapes(layer).insert(db.Box(left, bottom, right, top))
         return (left / 1000, bottom / 1000, right / 1000, top / 1000)
 
+    def terminal(self, name, layer, x0, y0, x1, y1):
+        """a named contact area on one conductor, for the path resistances; a name may gather boxes"""
+        entry = self.terminals.setdefault(name, {"layer": list(layer), "boxes": []})
+        if entry["layer"] != list(layer):
+            raise ValueError(f"{self.name}: terminal {name} on two layers")
+        entry["boxes"].append([x0, y0, x1, y1])
+
     def label(self, layer, text, x, y):
         self.shapes(LABELS[layer]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+        self.terminal(f"pin:{text}", layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         print(f"  {self.name}: pin {text} on {layer[0]}/{layer[1]} at ({x:.2f}, {y:.2f})")
 
     def cuts(self, layer, x0, y0, x1, y1, cut):
@@ -128,9 +148,27 @@ class Leaf:
         box = self.cell.dbbox()
         return box.width(), box.height()
 
+    def block_fill(self):
+        """Magic reads the waffle-drop layers as obstructions that replace the shapes under them, and
+        checks their spacing to metal, so each is drawn only in its layers' empty space, clear of
+        their shapes: that space is where a fill generator would put its fill."""
+        for what, (x0, y0, x1, y1) in self.fill_areas:
+            area = db.Region(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+            for block, layers in FILL_BLOCKS.items():
+                drawn = db.Region()
+                for layer in layers:
+                    drawn += db.Region(self.shapes(layer))
+                keep_out = drawn.sized(nm(FILL_BLOCK_CLEARANCE))
+                self.shapes(block).insert((area - keep_out).merged())
+            print(f"  {self.name}: fill blocked over {what}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
     def write(self, path):
+        self.block_fill()
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
+        if self.terminals:
+            with open(path.replace(".gds", ".terminals.json"), "w") as handle:
+                json.dump(self.terminals, handle, indent=1)
         width, height = self.size()
         print(f"{self.name}: {width:.2f} x {height:.2f} um written to {os.path.relpath(path, ROOT)}")
 
@@ -315,6 +353,11 @@ def tap_ring(leaf, x0, y0, x1, y1, width, kind, metal_sides="lrbt"):
     return inner
 
 
+def fill_block(leaf, what, x0, y0, x1, y1):
+    """keeps a chip's fill off a matched structure; drawn when the leaf is written"""
+    leaf.fill_areas.append((what, (x0, y0, x1, y1)))
+
+
 def deep_nwell(leaf, x0, y0, x1, y1):
     """deep n-well whose n-well ring, with its n-tap ring, encloses an isolated p-well x0..x1, y0..y1;
     returns the ring's outer edge"""
@@ -447,6 +490,8 @@ RARRAY_PITCH = 4.0
 RARRAY_STUB = 1.2
 RARRAY_VA_STUB = 2.0
 RARRAY_RING = 0.5
+# R_L's end pins, each carrying I_L
+RARRAY_PIN = 2.0
 
 
 def rarray():
@@ -478,7 +523,7 @@ def rarray():
     # Strap neighbours on the same net at head level
     for first, second, side in [("XRL1", "XRL2", "upper"), ("XRL2", "XRL3", "lower"),
                                 ("XRL5", "XRL6", "upper"), ("XRL8", "XRL9", "lower"),
-                                ("XRL9", "XRL10", "upper"), ("XRL10", "XRD2", "lower")]:
+                                ("XRL9", "XRL10", "upper")]:
         leaf.box(METAL1, *span(pad(first, side), pad(second, side)))
 
     # Levels of the tracks beside the heads
@@ -526,6 +571,7 @@ def rarray():
     centre = (x_of("XRK2") + x_of("XRL5")) / 2
     leaf.box(METAL3, centre - 3.0, pin_bottom, centre + 3.0, rsp_track[1])
     leaf.label(METAL3, "rsp", centre, pin_bottom + 1.0)
+    leaf.terminal("pin:rsp", METAL3, centre - 3.0, pin_bottom, centre + 3.0, pin_bottom + RARRAY_RING)
     print(f"  rarray: rsp strap {right[2] - left[0]:.2f} um on metal2 and metal3, {vias} via2")
 
     # va: stubs from the R_K lower heads down to a metal2 strap
@@ -539,30 +585,48 @@ def rarray():
         va_ends.append(x)
     leaf.box(METAL2, va_ends[0] - RARRAY_VA_STUB / 2, va_track[0], va_ends[1] + RARRAY_VA_STUB / 2, va_track[1])
 
+    # Cross the ring's lower side on metal2: every pin leaves metal1 above it
+    crossing = pin_bottom + RARRAY_RING + 0.3
+
+    def pin_down(net, x0, x1, top):
+        leaf.box(METAL1, x0, crossing, x1, top)
+        metal1_to_metal2(leaf, x0, crossing, x1, crossing + 0.8)
+        leaf.box(METAL2, x0, pin_bottom, x1, crossing + 0.8)
+        leaf.label(METAL2, net, (x0 + x1) / 2, pin_bottom + RARRAY_RING / 2)
+        leaf.terminal(f"pin:{net}", METAL2, x0, pin_bottom, x1, pin_bottom + RARRAY_RING)
+
     # Kelvin tap: sense finger and force resistor leave the strap at one junction
     junction = x_of("XRK3") - 2.0
     metal1_to_metal2(leaf, junction, va_track[0], junction + 4.4, va_track[1])
+    leaf.terminal("va.junction", METAL2, junction, va_track[0], junction + 4.4, va_track[1])
     force = metal1_resistor(leaf, junction, pin_bottom + 3.2, junction + 2.0, va_track[0])
-    leaf.box(METAL1, junction, pin_bottom, junction + 2.0, pin_bottom + 3.2)
-    leaf.label(METAL1, "vaf", junction + 1.0, pin_bottom + 1.0)
-    leaf.box(METAL1, junction + 3.0, pin_bottom, junction + 4.4, va_track[0])
-    leaf.label(METAL1, "va", junction + 3.7, pin_bottom + 2.5)
+    leaf.terminal("RVF.upper", METAL1, junction, va_track[0], junction + 2.0, va_track[0] + 0.1)
+    leaf.terminal("RVF.lower", METAL1, junction, pin_bottom + 3.1, junction + 2.0, pin_bottom + 3.2)
+    pin_down("vaf", junction, junction + 2.0, pin_bottom + 3.2)
+    pin_down("va", junction + 3.0, junction + 4.4, va_track[0])
     print(f"  rarray: RVF w={force[0]:.2f} l={force[1]:.2f}")
 
-    # vload straight down from the first load unit
-    p = pad("XRL1", "lower")
-    x = x_of("XRL1")
-    leaf.box(METAL1, x - RARRAY_STUB / 2, pin_bottom, x + RARRAY_STUB / 2, p[1] + 0.1)
-    leaf.label(METAL1, "vload", x, pin_bottom + 1.0)
+    # R_L's ends straight down: vload from the first load unit, vlo, R_L's own foot, from the last
+    for name, net in (("XRL1", "vload"), ("XRL10", "vlo")):
+        p = pad(name, "lower")
+        x = x_of(name)
+        pin_down(net, x - RARRAY_PIN / 2, x + RARRAY_PIN / 2, p[1] + 0.1)
 
-    # Substrate ring at vss, metal1 on its sides only so that the pins cross its lower edge
+    # Substrate ring at vss, metal1 on every side
     ring = (-half - 1.0 - RARRAY_RING, pin_bottom, last + half + 1.0 + RARRAY_RING, ring_top)
-    tap_ring(leaf, *ring, RARRAY_RING, "p", metal_sides="lr")
+    tap_ring(leaf, *ring, RARRAY_RING, "p")
     for name, x_edge in (("XRD1", ring[0]), ("XRD2", ring[2])):
         for side in ("lower", "upper"):
             p = pad(name, side)
             leaf.box(METAL1, min(p[0], x_edge), p[1], max(p[2], x_edge), p[3])
     leaf.label(METAL1, "vss", ring[0] + RARRAY_RING / 2, 0)
+    fill_block(leaf, "the array", *ring)
+    leaf.terminal("pin:vss", METAL1, ring[0], -0.25, ring[0] + RARRAY_RING, 0.25)
+
+    # Terminals of the unit heads, for the path resistances
+    for name, _, _ in RARRAY_ROW:
+        for side in ("lower", "upper"):
+            leaf.terminal(f"{name}.{side}", METAL1, *pad(name, side))
     return leaf
 
 
@@ -585,6 +649,10 @@ def sense_hp():
     strip_high = strip_low + HV_RING + 0.1
     upper_y = strip_high + 0.4 + POLY_OVERHANG
     upper = mos_row(leaf, 0, upper_y, SENSE_HP_UPPER, width, length, gate_side="top")
+    for row in (lower, upper):
+        y = row["diffusion"][1]
+        for centre, net in row["strips"]:
+            leaf.terminal(f"HP.{net}", METAL1, centre - 0.2, y + 0.02, centre + 0.2, y + width - 0.02)
     right = lower["diffusion"][2]
 
     # n-tap ring at va around both rows
@@ -603,6 +671,7 @@ def sense_hp():
             ring[2] + HV_NWELL_OVER_TAP, ring[3] + HV_NWELL_OVER_TAP)
     leaf.box(NWELL, *well)
     print(f"  sense_hp: n-well at va {well[2] - well[0]:.2f} x {well[3] - well[1]:.2f} um")
+    fill_block(leaf, "HP1 and HP4", *well)
 
     # Substrate ring at vss, thick oxide over all
     outer = (ring[0] - HV_TAP_TO_TAP - HV_RING, ring[1] - HV_TAP_TO_TAP - HV_RING,
@@ -732,6 +801,9 @@ def isolated_pair(leaf, centres, y):
             else:
                 leaf.box(METAL1, pad[0], pad[1], pad[2], ring_metal[0] + HV_RING / 2)
             columns[name] = column
+            device = name[:4]
+            for strip_net, bar in column["strips"]:
+                leaf.terminal(f"{device}.{'drains' if strip_net == drain else 'sources'}", METAL1, *bar)
 
     # Escape sources to the left and drains to the right, each onto a metal3 line
     middle = (centres[0] + centres[1]) / 2
@@ -763,6 +835,7 @@ def isolated_pair(leaf, centres, y):
     for net, line in lines.items():
         low, high = min(spans[net]) - TRACK / 2, max(spans[net]) + TRACK / 2
         leaf.box(METAL3, line - TRACK / 2, low, line + TRACK / 2, high)
+    fill_block(leaf, "the cascode pair", *outer)
     print(f"  sense_core: deep n-well {outer[2] - outer[0] - 2 * NWELL_OVER_DEEP_NWELL:.2f} x "
           f"{outer[3] - outer[1] - 2 * NWELL_OVER_DEEP_NWELL:.2f} um at vcasn")
     return {
@@ -848,9 +921,13 @@ def sense_core():
         elif drain in ("n2", "n3"):
             stack(leaf, *square(centre(k), drain_y), 1, 3)
     active = [unit for unit, (name, _) in zip(mirror, SENSE_CORE_MIRROR) if name != "dummy"]
+    for unit in active:
+        leaf.terminal("MN.sources", METAL1, *bottom_strip(unit))
     leaf.box(METAL1, active[0]["diffusion"][0], m1_bus[0], active[-1]["pads"][0][1][2], m1_bus[1])
     vsu_columns = [centre(k) for k, (_, drain) in enumerate(SENSE_CORE_MIRROR) if drain == "vsu"]
     print(f"  sense_core: mirror row of {count} units at pitch {pitch:.2f} um")
+    fill_block(leaf, "the mirror row", mirror[0]["box"][0] - 0.5, mirror[0]["box"][1] - 0.5,
+               mirror[-1]["box"][2] + 0.5, mirror[0]["box"][3] + 0.5)
 
     # Set the lower substrate tap bar over the mirror's lines. The start-up sources tie to it, and without
     # it the lower cascode columns and the start-up devices are over 15 um from a p-tap (LU.2).
@@ -886,11 +963,12 @@ def sense_core():
     hp_top = offset_units[0]["diffusion"][3]
     hp_ring = (offset_units[0]["box"][0] - HV_TAP_TO_DEVICE - HV_RING, hp_ring_bottom,
                offset_units[-1]["box"][2] + HV_TAP_TO_DEVICE + HV_RING, hp_top + HV_TAP_TO_DEVICE + HV_RING)
-    tap_ring(leaf, *hp_ring, HV_RING, "n", metal_sides="lrb")
+    tap_ring(leaf, *hp_ring, HV_RING, "n")
     hp_well = (hp_ring[0] - HV_NWELL_OVER_TAP, hp_ring[1] - HV_NWELL_OVER_TAP,
                hp_ring[2] + HV_NWELL_OVER_TAP, hp_ring[3] + HV_NWELL_OVER_TAP)
     leaf.box(NWELL, *hp_well)
     print(f"  sense_core: n-well at rsp {hp_well[2] - hp_well[0]:.2f} x {hp_well[3] - hp_well[1]:.2f} um")
+    fill_block(leaf, "the offset pair", *hp_well)
 
     # Tie the gates and HP2's drains to the g bus, the dummies to the ring
     g_units = [unit for unit, (name, _, _) in zip(offset_units, SENSE_CORE_OFFSET) if name != "dummy"]
@@ -917,8 +995,10 @@ def sense_core():
         metal1_to_metal2(leaf, bar[0] + 0.5, bar[1], bar[2] - 0.5, bar[3])
     leaf.box(METAL2, d3_bars[0][0] + 0.5, d3_bars[0][1], d3_bars[-1][2] - 0.5, d3_bars[-1][3])
 
-    # Raise the sources to matched buses over the ring
-    rsn_bus = (hp_ring[3] + 0.3, hp_ring[3] + 0.3 + SENSE_CORE_LINE)
+    # Raise the sources to matched buses over the ring. Each riser crosses the ring's metal1 on metal2 and
+    # comes back to metal1 above it, so that the va risers pass under the rsn bus.
+    landing = (hp_ring[3] + 0.3, hp_ring[3] + 1.1)
+    rsn_bus = (landing[1] + 0.4, landing[1] + 0.4 + SENSE_CORE_LINE)
     va_bus = (rsn_bus[1] + 0.4, rsn_bus[1] + 0.4 + SENSE_CORE_LINE)
     va_centre = (va_bus[0] + va_bus[1]) / 2
     rsn_centre = (rsn_bus[0] + rsn_bus[1]) / 2
@@ -928,9 +1008,15 @@ def sense_core():
     for bars, bus in ((va_bars, va_bus), (rsn_bars, rsn_bus)):
         leaf.box(METAL2, bus_span[0], bus[0], bus_span[1], bus[1])
         for bar in bars:
-            x = (bar[0] + bar[2]) / 2
-            leaf.box(METAL1, x - SOURCE_RISER / 2, bar[1], x + SOURCE_RISER / 2, bus[1])
-            metal1_to_metal2(leaf, x - SOURCE_RISER / 2, bus[0], x + SOURCE_RISER / 2, bus[1])
+            x0, x1 = (bar[0] + bar[2]) / 2 - SOURCE_RISER / 2, (bar[0] + bar[2]) / 2 + SOURCE_RISER / 2
+            metal1_to_metal2(leaf, x0, bar[1], x1, bar[3])
+            leaf.box(METAL2, x0, bar[1], x1, landing[1])
+            metal1_to_metal2(leaf, x0, *landing[:1], x1, landing[1])
+            leaf.box(METAL1, x0, landing[0], x1, bus[1])
+            metal1_to_metal2(leaf, x0, bus[0], x1, bus[1])
+    for name, bars in (("HP2", va_bars), ("HP3", rsn_bars)):
+        for bar in bars:
+            leaf.terminal(f"{name}.sources", METAL1, *bar)
 
     # Run g from its bus down to HN2's drain
     g_x, g_drain_y = cascode["pair"]["XHN2"]["drain"]
@@ -1047,16 +1133,17 @@ def sense_core():
     vertical(METAL3, x, y, d3_track)
     metal2_to_metal3(leaf, *square(x, d3_track))
 
-    # Take va from the ring's corner up to the va bus. Jog on metal2: the d3 riser crosses the jog on
-    # metal3.
+    # Take va from the ring's corner out beyond the pair's n-well, up, and back along the va bus's level, so
+    # that no unit of the pair has metal over its channel. Jog on metal2: the d3 riser crosses it on metal3.
     va_x = cl_ring[2] - HV_RING / 2
     va_y = cl_ring[3] - HV_RING / 2
     metal1_to_metal2(leaf, va_x - HV_RING / 2, va_y - HV_RING / 2, va_x + HV_RING / 2, va_y + HV_RING / 2)
-    va_drop = min(va_x, bus_span[1] - half)
-    horizontal(METAL2, va_y, va_x + HV_RING / 2, va_drop - half, HV_RING)
-    metal2_to_metal3(leaf, *square(va_drop, va_y))
-    vertical(METAL3, va_drop, va_y, va_centre)
-    metal2_to_metal3(leaf, *square(va_drop, va_centre))
+    va_riser = hp_well[2] + 0.6 + half
+    horizontal(METAL2, va_y, va_x - HV_RING / 2, va_riser + half, HV_RING)
+    metal2_to_metal3(leaf, *square(va_riser, va_y))
+    vertical(METAL3, va_riser, va_y, va_centre)
+    horizontal(METAL3, va_centre, bus_span[1] - 2 * half, va_riser + half)
+    metal2_to_metal3(leaf, *square(bus_span[1] - half, va_centre))
     print(f"  sense_core: clamp n-well at va {cl_well[2] - cl_well[0]:.2f} x {cl_well[3] - cl_well[1]:.2f} um")
 
     # Place the MIM caps on one vss bottom plate
@@ -1083,7 +1170,7 @@ def sense_core():
 
     # Draw the vss guard ring
     left = min(hp_ring[0] - 0.8, mirror[0]["box"][0] - 1.5, caps[0][0] - 1.0)
-    right = max(hp_ring[2] + 0.8, mirror[-1]["box"][2] + 1.5, cl_ring[2] + 0.8)
+    right = max(va_riser + half + 0.8, mirror[-1]["box"][2] + 1.5, cl_ring[2] + 0.8)
     guard = (left - ring, ring_bottom, right + ring, va_bus[1] + 0.5 + ring)
     tap_ring(leaf, *guard, ring, "p")
 
@@ -1251,7 +1338,7 @@ def core():
 
     # Run the Va sense line from rarray's va to sense_core's va: up, across, down
     x_array, _ = pin(array_pins, "va")
-    stack(leaf, x_array - 0.7, array_edge - 1.0, x_array + 0.7, array_edge, 1, 3)
+    stack(leaf, x_array - 0.7, array_edge - 0.6, x_array + 0.7, array_edge, 2, 3)
     x_core, _ = pin(core_pins, "va")
     sense = [(x_array, array_edge), (x_array, sense_y), (x_core, sense_y), (x_core, core_edge)]
     length = route(leaf, METAL3, SENSE_WIDTH, sense)
@@ -1268,13 +1355,22 @@ def core():
 
     # Run the Va force line from rarray's vaf to sense_hp's va on metal2, under the Kelvin pair
     x_array, _ = pin(array_pins, "vaf")
-    stack(leaf, x_array - 1.0, array_edge - 1.0, x_array + 1.0, array_edge, 1, 2)
     x_gap = core_box.right + FLOORPLAN_GAP / 2
     x_hp, y_hp = pin(hp_pins, "va")
     points = [(x_array, array_edge), (x_array, force_y), (x_gap, force_y), (x_gap, y_hp), (x_hp + 0.5, y_hp)]
     length = route(leaf, METAL2, FORCE_WIDTH, points)
     metal2_to_metal3(leaf, x_hp - 0.05, y_hp - FORCE_WIDTH / 2, x_hp + 1.0, y_hp + FORCE_WIDTH / 2)
     record("RVAF", "rarray vaf - sense_hp va", [(METAL2, FORCE_WIDTH, length)])
+
+    # Take R_L's ends up to the channel's top edge on metal1, under the force, sense and well lines.
+    # vlo meets the buffer's R_G foot and VSS there, at one point.
+    for name, net in (("RLD", "vload"), ("RLO", "vlo")):
+        x, _ = pin(array_pins, net)
+        width = RARRAY_PIN
+        metal1_to_metal2(leaf, x - width / 2, array_edge - 0.4, x + width / 2, array_edge + 0.6)
+        length = route(leaf, METAL1, width, [(x, array_edge + 0.6), (x, channel_top)], start=False, end=False)
+        leaf.label(METAL1, net, x, channel_top - 0.5)
+        record(name, f"rarray {net} - edge", [(METAL1, width, length)])
 
     # Bring IOUT from sense_core's lower edge to the floor plan's
     x, y = pin(core_pins, "iout")

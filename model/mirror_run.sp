@@ -21,7 +21,8 @@ Vrail rail 0 {vrail}
 * Mirror, metered on its supply, into R_L and the buffer
 Vmd vdd vdd_m 0
 Xmirror iin vload vcasp vcasn_lv vdd_m 0 outmirror
-Xrarray rail ra ra vload 0 rarray
+Xrarray rail ra ra vlr vlf 0 rarray
+Xrwire  vlr vload vlf 0 rarray_wiring
 Xbuffer vload out vbp vdd 0 buffer
 Cout out 0 2p
 

@@ -23,7 +23,7 @@ Xbias ibias rsp_ip vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
 
 * Sense stage and array
 Xsense  rsp_ip rk va vaf rsn_ip iout vcasn vsu 0 sense
-Xrarray rk va vaf vload 0 rarray
+Xrarray rk va vaf vload 0 0 rarray
 
 * Output mirror as the load on IOUT, its output held at mid-scale
 Vmi iout iin 0
