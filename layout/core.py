@@ -773,6 +773,8 @@ def isolated_pair(leaf, centres, y):
         x = centre - w / 2
         tap = tap_bar(leaf, x, inner_bottom + HOLE_MARGIN, x + w, inner_bottom + HOLE_MARGIN + HOLE_TAP, "p")
         device = mos_column(leaf, x, tap[3] + HOLE_TAP_GAP, [source, drain], ["vcasn"], w, l)
+        leaf.terminal(f"{name}.sources", METAL1, *strip_of(device, source))
+        leaf.terminal(f"{name}.drains", METAL1, *strip_of(device, drain))
         source_bar = strip_of(device, source)
         leaf.box(METAL1, x + 0.02, tap[3] - 0.1, x + w - 0.02, source_bar[1] + 0.1)
         pad = device["pads"][0][1]
@@ -904,6 +906,9 @@ def sense_core():
     ring_bottom = -0.6 - ring
     m1_bus = (drain_bar[0][3] + 0.35, drain_bar[0][3] + 0.95)
     vsu_track = (m1_bus[1] + 0.4, m1_bus[1] + 1.0)
+    for unit, (name, drain) in zip(mirror, SENSE_CORE_MIRROR):
+        if name != "dummy":
+            leaf.terminal(f"{name[:4]}.drains", METAL1, *top_strip(unit))
     for k, (unit, (name, drain)) in enumerate(zip(mirror, SENSE_CORE_MIRROR)):
         source = bottom_strip(unit)
         leaf.box(METAL1, source[0], ring_bottom + ring / 2, source[2], source[3])
@@ -960,6 +965,8 @@ def sense_core():
         gate = "rsp" if name == "dummy" else "g"
         x = hp_centres[j] - hp_w / 2
         offset_units.append(mos_column(leaf, x, hp_y, [drain, source], [gate], hp_w, hp_l, kind="p"))
+        if name != "dummy":
+            leaf.terminal(f"{name[:4]}.drains", METAL1, *bottom_strip(offset_units[-1]))
     hp_top = offset_units[0]["diffusion"][3]
     hp_ring = (offset_units[0]["box"][0] - HV_TAP_TO_DEVICE - HV_RING, hp_ring_bottom,
                offset_units[-1]["box"][2] + HV_TAP_TO_DEVICE + HV_RING, hp_top + HV_TAP_TO_DEVICE + HV_RING)

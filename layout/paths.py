@@ -71,6 +71,11 @@ PATHS = {
         ("dp4 in", "pin:dp4", "XHN4.drains", None, None, None),
         ("iout", "XHN4.sources", "pin:iout", None, None, None),
         ("vss return", "MN.sources", "pin:vss", None, None, None),
+        ("g, I2", "XHP2.drains", "XHN2.drains", None, None, None),
+        ("d3, I3", "XHP3.drains", "XHN3.drains", None, None, None),
+        ("n2, I2", "XHN2.sources", "XMN2.drains", None, None, None),
+        ("n3, I3", "XHN3.sources", "XMN3.drains", None, None, None),
+        ("m1, I1", "XHN1.sources", "XMN1.drains", None, None, None),
     ],
     "sense_hp": [
         ("va force", "pin:va", "HP.va", None, None, None),

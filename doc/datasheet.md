@@ -72,7 +72,11 @@ value in 10.9 us (ff_hot, limit 20 us).
 Each figure is the worst over the three corners, and the corner column says where it occurred. Rows
 that name -40 or 125 C ran at both temperatures at each corner, and the mismatch rows and power run
 at tt only. "Extracted core" means sense_core, sense_hp and rarray from their extracted layouts and
-the output mirror, bias and buffer from their schematics. Channel figures come from one
+the output mirror, bias and buffer from their schematics. The extraction holds capacitance only,
+so the resistance of each current path is added in the level above: the routes between the leaves
+from the drawn floor plan, and the paths inside each leaf that carry current into R_K or R_L
+(RRKI, RLDI, RLOI) or along the Kelvin lines (RVASI, RRSNI), as `make layout` prints them from the
+drawn geometry. Channel figures come from one
 `signoff run signoff/railsense.toml`. The rows on the stage and the array alone come from
 `signoff run signoff/sense.toml` and `signoff run signoff/rarray.toml`. Gain is the endpoint slope
 from 0.44 to 2.2 A, offset is the zero-current intercept of that line referred to the shunt, and
@@ -195,6 +199,11 @@ carries only I2, and the force pin vaf carries I1 + I4 to HP1, HP4 and their n-w
 metal1 strap that lies outside the sensed drop. HP3's line from RSN carries I3 = I2 and is drawn
 like HP2's line from va, so their drops cancel.
 
+R_L's foot leaves the array on metal as its own pin, vlo, and meets VSS at one point, where the
+buffer's R_G returns too. No other current shares that return, so a ground drop elsewhere on the
+die does not appear across R_L. Every substrate and well ring carries metal1 on all four sides, and
+no signal current reaches a pin through li1, a tap or a well.
+
 ### Buffer
 
 The buffer is a two-stage Miller OTA on VDD in a non-inverting gain of 2. The first stage is a
@@ -264,7 +273,7 @@ units together. Their n-well is at Va, so the impact-ionisation current of the H
 | va | input | Sources and n-well, from the force pin vaf |
 | vss | ground | Substrate tap ring |
 
-`rarray rsp va vaf vload vss` holds R_K, R_L and two dummies.
+`rarray rsp va vaf vload vlo vss` holds R_K, R_L and two dummies.
 
 | port | direction | description |
 |---|---|---|
@@ -272,7 +281,8 @@ units together. Their n-well is at Va, so the impact-ionisation current of the H
 | va | output | Sense tap of R_K's lower end, to HP2's source alone |
 | vaf | output | Force tap of R_K's lower end, to HP1, HP4 and their n-well |
 | vload | input | Top of R_L, from the output mirror and to the buffer |
-| vss | ground | Foot of R_L, the dummies and the substrate taps |
+| vlo | output | Foot of R_L on metal, joined to VSS at the buffer's R_G foot in the level above |
+| vss | ground | The dummies and the substrate tap ring |
 
 `outmirror iin vload vcasp vcasn_lv vdd vss` draws 2.5 I4 from VDD.
 
@@ -381,6 +391,13 @@ These items stand open in signoff/pending, and no release is cut while one does.
 - The planted fault that moves HP3's source to Va in the sense_core schematic is a listed miss in
   `signoff run signoff/railsense.toml`. The channel simulates the drawn stage's extraction, so a
   slip in the schematic never reaches it. LVS catches it in `signoff run signoff/sense.toml`.
+- The planted layout fault that draws R_L's foot on li1 (about 74 Ohm, +0.3 % of gain) is a listed
+  miss in `signoff run signoff/railsense.toml`, because the extraction holds no resistance. The
+  drawn path's resistance catches it in `signoff run signoff/rarray.toml` (foot_ohm).
+- The diffusion and poly fill blocks are not drawn. Magic's sky130 tech reads those waffle-drop
+  layers as obstructions that remove the devices under them from the extraction. The metal fill
+  blocks (met1 to met4) cover the offset pair, the mirror row, the cascode pair, HP1/HP4 and the
+  array. Ask for diffusion and poly fill to be kept off these areas when the chip is filled.
 - The offset stretch row (2 mV) is missed at 2.75 mV. It gates nothing, and a chopped sense stage
   would be needed.
 

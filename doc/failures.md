@@ -231,3 +231,41 @@ the channel at its worst corner (step, ss_cold, 125 C, extracted core). Cause: t
 power law in the shunt voltage fitted on 10 % steps, and the channel's large down step is faster
 at its tail than the small-step pole at 0.44 A suggests. Not mended: the model's rows judge gain
 only, and the records say so.
+
+### R_L's foot returned to VSS through li1 and a tap (rarray layout, read from the drawn geometry)
+R_L's last unit, XRL10, was strapped to the right dummy and the right side of the substrate ring,
+whose metal1 reached the vss pin on the left only through the li1 and p-tap of the top and bottom
+sides. By a hand estimate from the kit's sheet values that is about 0.8 kOhm in series with R_L's
+25 kOhm, +3 % of gain on silicon, and no run could see it because the extraction is capacitance only.
+Cause: the ring was drawn with metal1 on its left and right sides only, so that the pins could cross
+its lower side on metal1. Fix: R_L's foot comes out on metal as its own pin, vlo, which the level above
+joins to VSS at one point (rarray_wiring in the channel's netlist); every ring has metal1 on all four
+sides and the pins cross on metal2. `make layout` now prints the resistance of every current path
+inside each leaf, solved on a 50 nm grid of the drawn tap, li1 and metal with the kit's sheet and
+contact values, beside its resistance on metal alone. The foot is 1.10 Ohm on metal (0.0044 % of R_L),
+and no path in rarray, sense_core or sense_hp needs li1 or a tap. The rows foot_ohm and
+rarray_off_metal in signoff/rarray.toml hold it, and the planted fault foot_on_li1 (the stub drawn on
+li1, 73.7 Ohm) is caught there, while the channel's rows cannot see it (a listed miss).
+
+### The clamp's Va riser ran over one unit of the offset pair (sense_core layout)
+The metal3 riser from the clamp's ring to the va bus ran over the right 0.6 um of XHP2b's channel for
+its whole 20 um, about 5.7 % of that unit's gate, and over no other unit of the pair. Fix: the riser
+jogs on metal2 past the pair's n-well, rises there and returns along the va bus's level, outside the
+well. The guard ring moved 1.6 um to the right for the track. The source risers of HP2 and HP3 now cross
+the ring's new metal1 top side on metal2 and return to metal1 above it.
+
+### Diffusion and poly fill blocks broke Magic's extraction (signoff drc and lvs, sense and rarray)
+The kit's waffle-drop layers were drawn over the offset pair, the mirror row, the cascode pair, HP1/HP4
+and the array. Magic's sky130 tech reads the diffusion block (22/24) and the poly block (33/24) as
+obstructions that replace the shapes under them: sense_core and sense_hp lost their devices in LVS, and
+rarray its resistors. Drawing each block only in its layers' empty space, 0.5 um clear of every shape,
+still cost sense_core its well ties (nwell.4, LU.2.1, LU.3) and rarray its resistors. The metal blocks
+(met1..met4) gave met1.2 and met4.2 spacing errors where an edge came within 0.14 um of a wire, and are
+clean when drawn in their layer's empty space with the same clearance, which is where a fill generator
+would place fill. Fix: the metal blocks are drawn that way; the diffusion and poly blocks are left out
+and stand in signoff/pending with the reason.
+
+### A stress wave with no rows failed behind a numpy warning (stress_figures, known-answer tests)
+np.loadtxt only warns on a file with no data, so a numpy warning and a source line came before an
+unhelpful "(0, 1) values for 0 names" reason. Fix: read_wave checks for a header and for data rows
+before loadtxt and fails with one line; the cases wave_empty and wave_header_only cover it.
