@@ -173,3 +173,46 @@ Kelvin array. The reviewer's scratch runs used copies of the netlists.
      - Replica's 01v8 half at w=0.42 l=7 in place of l=10, which lowers VCASN; HN1 has the room.
      - Closed: 1.98 V rows met at the three corners (signoff run); at ss, high R and C, 1.62 V,
        125 C the largest 01v8 |Vds| in modes is 1.81 V (crossings run in Design failures).
+
+Review of R_L's own foot
+------------------------
+
+The array gained a port, vlo, R_L's own foot on metal, and the levels above gained the array's and
+the Kelvin lines' internal path resistances (RRKI, RLDI, RLOI, RVASI, RRSNI). A reviewer who read only
+the requirements, the plan and the netlists tried to break the change, with scratch ngspice runs at
+tt, ss_cold, ff_hot and two crossings. With the new resistors against the same resistors at zero the
+gain moved +0.005..+0.008 % and the offset not at all; the old foot of 0.8 kOhm read +1.8..+4.6 % of
+gain, outside the +-2 % row at the hot corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - V1
+     - The buffer has no port for R_G's own foot, so R_G returns with MN3, MN4 and MN6 (27..31 uA).
+       Once the buffer is drawn, a shared return of 20 Ohm moves OUT by 0.6 mV, and one through li1
+       (0.8 kOhm) by 25 mV, which no row would see.
+     - None while the buffer is a schematic
+     - When the buffer is drawn, R_G's foot gets its own port, routed to the end of vlo's route, and
+       the buffer's own VSS route is carried like the others.
+     - Open until the buffer is drawn; in the datasheet's blocks section.
+   * - V2
+     - The path resistances counted no vias: one via1 and one via2 cut in series with R_K would add
+       7.9 Ohm, -0.32 % of gain.
+     - Eats budget if the cuts were few
+     - The leaf paths were already solved with every cut (mcon, via1..via3); the floor plan's route
+       table now adds each route's via stacks, which the netlists carry as added length (RVAS +1.14,
+       RLD and RLO +0.25, RVAF +0.24 Ohm).
+     - Closed: ``make layout`` prints both; rarray_carried and sense_core_carried in the rarray and
+       sense runs.
+   * - V3
+     - The Kelvin lines are not drawn alike: the va line's runs are 1.9 Ohm above the rsn line's
+       (its via2 stack at the array, its longer riser inside sense_core), -0.004..-0.009 % of gain.
+     - None measurable
+     - No fix; the netlists carry both, and the comment beside RVAS states the difference.
+     - Closed by analysis; in the channel's gain (signoff run).

@@ -12,10 +12,10 @@ Xbuffer vload out vbp vdd vss buffer
 * Load array routes
 .subckt rarray_wiring vlr vload vlf vss
 
-* R_L's ends to the floor plan's edge, as drawn
+* R_L's ends to the floor plan's edge, as drawn, each with its via1 stack as added length
 * vlo's route ends where the buffer's R_G foot meets VSS, so R_L returns at one point.
-RLD vload vld sky130_fd_pr__res_generic_m1 w=2 l=12.65
-RLO vlo   vss sky130_fd_pr__res_generic_m1 w=2 l=12.65
+RLD vload vld sky130_fd_pr__res_generic_m1 w=2 l=16.65
+RLO vlo   vss sky130_fd_pr__res_generic_m1 w=2 l=16.65
 
 * rarray's own paths in series with R_L, as met1 squares
 * From the drawn geometry (layout/paths.py): vload feed and the nine links 9.23 Ohm, the foot 1.10 Ohm

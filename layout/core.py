@@ -382,8 +382,7 @@ def metal3_to_metal4(leaf, x0, y0, x1, y1):
 def stack(leaf, x0, y0, x1, y1, low, high):
     """metal pads and vias over one box from metal level low up to level high"""
     steps = {1: metal1_to_metal2, 2: metal2_to_metal3, 3: metal3_to_metal4}
-    for level in range(low, high):
-        steps[level](leaf, x0, y0, x1, y1)
+    return [steps[level](leaf, x0, y0, x1, y1) for level in range(low, high)]
 
 
 def mos_column(leaf, x, y, nets, gates, width, length, kind="n", thick=True, pad_side="right"):
@@ -1239,6 +1238,8 @@ ROUTE_LAYERS = {
     METAL2: ("met2", 0.125, 17.5, 37.76),
     METAL3: ("met3", 0.047, 12.37, 40.99),
 }
+# Ohm a cut of via1, via2 and via3, as Magic's sky130 tech takes them
+CUT_OHMS = {1: 4.5, 2: 3.41, 3: 3.41}
 # Route widths
 RK_WIDTH = 6.0
 FORCE_WIDTH = 3.0
@@ -1319,8 +1320,9 @@ def core():
     bottom = min(box_r.bottom, core_box.bottom, box_h.bottom) - 1.0
     table = []
 
-    def record(name, net, pieces, carried=True):
-        """pieces: (layer, width, length) of each part of one route"""
+    def record(name, net, pieces, carried=True, stacks=()):
+        """pieces: (layer, width, length) of each part of one route; stacks: (lowest level, cuts of each
+        level) of each via stack in series with it"""
         labels, ohms, farads, length = [], 0.0, 0.0, 0.0
         for layer, width, part in pieces:
             label, sheet, area, fringe = ROUTE_LAYERS[layer]
@@ -1328,7 +1330,8 @@ def core():
             ohms += sheet * part / width
             farads += (area * width * part + 2 * fringe * part) * 1e-3
             length += part
-        table.append((name, net, "/".join(labels), pieces[0][1], length, ohms, farads, carried))
+        vias = sum(CUT_OHMS[low + k] / cuts for low, counts in stacks for k, cuts in enumerate(counts))
+        table.append((name, net, "/".join(labels), pieces[0][1], length, ohms, vias, farads, carried))
 
     # Feed R_K from the rsp pin straight down onto its heads
     x, _ = pin(array_pins, "rsp")
@@ -1345,11 +1348,11 @@ def core():
 
     # Run the Va sense line from rarray's va to sense_core's va: up, across, down
     x_array, _ = pin(array_pins, "va")
-    stack(leaf, x_array - 0.7, array_edge - 0.6, x_array + 0.7, array_edge, 2, 3)
+    cuts = stack(leaf, x_array - 0.7, array_edge - 0.6, x_array + 0.7, array_edge, 2, 3)
     x_core, _ = pin(core_pins, "va")
     sense = [(x_array, array_edge), (x_array, sense_y), (x_core, sense_y), (x_core, core_edge)]
     length = route(leaf, METAL3, SENSE_WIDTH, sense)
-    record("RVAS", "rarray va - sense_core va", [(METAL3, SENSE_WIDTH, length)])
+    record("RVAS", "rarray va - sense_core va", [(METAL3, SENSE_WIDTH, length)], stacks=[(2, cuts)])
 
     # Run the rsn line in the Va sense line's steps
     x_core, _ = pin(core_pins, "rsn")
@@ -1366,18 +1369,18 @@ def core():
     x_hp, y_hp = pin(hp_pins, "va")
     points = [(x_array, array_edge), (x_array, force_y), (x_gap, force_y), (x_gap, y_hp), (x_hp + 0.5, y_hp)]
     length = route(leaf, METAL2, FORCE_WIDTH, points)
-    metal2_to_metal3(leaf, x_hp - 0.05, y_hp - FORCE_WIDTH / 2, x_hp + 1.0, y_hp + FORCE_WIDTH / 2)
-    record("RVAF", "rarray vaf - sense_hp va", [(METAL2, FORCE_WIDTH, length)])
+    cuts = metal2_to_metal3(leaf, x_hp - 0.05, y_hp - FORCE_WIDTH / 2, x_hp + 1.0, y_hp + FORCE_WIDTH / 2)
+    record("RVAF", "rarray vaf - sense_hp va", [(METAL2, FORCE_WIDTH, length)], stacks=[(2, [cuts])])
 
     # Take R_L's ends up to the channel's top edge on metal1, under the force, sense and well lines.
     # vlo meets the buffer's R_G foot and VSS there, at one point.
     for name, net in (("RLD", "vload"), ("RLO", "vlo")):
         x, _ = pin(array_pins, net)
         width = RARRAY_PIN
-        metal1_to_metal2(leaf, x - width / 2, array_edge - 0.4, x + width / 2, array_edge + 0.6)
+        cuts = metal1_to_metal2(leaf, x - width / 2, array_edge - 0.4, x + width / 2, array_edge + 0.6)
         length = route(leaf, METAL1, width, [(x, array_edge + 0.6), (x, channel_top)], start=False, end=False)
         leaf.label(METAL1, net, x, channel_top - 0.5)
-        record(name, f"rarray {net} - edge", [(METAL1, width, length)])
+        record(name, f"rarray {net} - edge", [(METAL1, width, length)], stacks=[(1, [cuts])])
 
     # Bring IOUT from sense_core's lower edge to the floor plan's
     x, y = pin(core_pins, "iout")
@@ -1392,19 +1395,20 @@ def core():
         x_hp, y_hp = pin(hp_pins, net)
         x = edge + offset
         pieces = [(METAL2, LINK_WIDTH, route(leaf, METAL2, LINK_WIDTH, [(edge - 0.25, y_core), (x, y_core)]))]
-        metal2_to_metal3(leaf, x - 0.3, y_core - 0.3, x + 0.3, y_core + 0.3)
+        stacks = [(2, [metal2_to_metal3(leaf, x - 0.3, y_core - 0.3, x + 0.3, y_core + 0.3)])]
         pieces.append((METAL3, LINK_WIDTH, route(leaf, METAL3, LINK_WIDTH, [(x, y_core), (x, y_hp)])))
         layer = METAL2 if hp_pins[net][0] == METAL2[0] else METAL3
         if layer == METAL2:
-            metal2_to_metal3(leaf, x - 0.3, y_hp - 0.3, x + 0.3, y_hp + 0.3)
+            stacks.append((2, [metal2_to_metal3(leaf, x - 0.3, y_hp - 0.3, x + 0.3, y_hp + 0.3)]))
         pieces.append((layer, LINK_WIDTH, route(leaf, layer, LINK_WIDTH, [(x, y_hp), (x_hp + 0.5, y_hp)])))
-        record(net, f"sense_core {net} - sense_hp {net}", pieces, carried=False)
+        record(net, f"sense_core {net} - sense_hp {net}", pieces, carried=False, stacks=stacks)
 
     # Report the routes
-    print(f"  core: {'route':5s} {'nets':30s} {'layer':9s}  w/um    l/um    Ohm     fF")
-    for name, net, label, width, length, ohms, farads, carried in table:
-        note = "" if carried else "  (not in sense_wiring)"
-        print(f"  core: {name:5s} {net:30s} {label:9s} {width:5.2f} {length:7.2f} {ohms:6.3f} {farads:6.2f}{note}")
+    print(f"  core: {'route':5s} {'nets':30s} {'layer':9s}  w/um    l/um  metal Ohm  via Ohm     fF")
+    for name, net, label, width, length, ohms, vias, farads, carried in table:
+        note = "" if carried else "  (not in the netlist)"
+        print(f"  core: {name:5s} {net:30s} {label:9s} {width:5.2f} {length:7.2f} {ohms:10.3f} {vias:8.3f} "
+              f"{farads:6.2f}{note}")
     return leaf
 
 

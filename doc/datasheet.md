@@ -325,7 +325,11 @@ between them.
 | out | output | 2 INP, 0.22..1.1 V into 2 pF |
 | vbp | input | Bias of the tail MP5 and the output source MP6 |
 | vdd | supply | |
-| vss | ground | |
+| vss | ground | Also R_G's foot, which returns with the OTA's 27..31 uA |
+
+While the buffer is a schematic, R_G's foot and R_L's foot (vlo) meet at one VSS node. When the
+buffer is drawn, R_G's foot gets its own port and route to the end of vlo's route, so that the OTA's
+ground current does not flow in the divider's reference.
 
 ## Application notes
 
