@@ -6,6 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
 
@@ -15,6 +17,9 @@ OSDI = ROOT / "build" / "model" / "railsense.osdi"
 BLOCKS = ["sense", "mirror", "buffer"]
 IP_TOP = ROOT / "ip" / "railsense.spice"
 LIVE_WINDOW = 0.05 * 1.1
+FULL_SCALE = 1.1
+TRANSFER = [0.44, 0.66, 0.88, 1.1, 1.32, 1.54, 1.76, 1.98, 2.2]
+LEVELS = [0.44, 0.66, 0.88, 1.0, 1.1, 1.2, 1.32, 1.54, 1.76, 1.98, 2.2, 1.1, 1.1]
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters", re.M)
 
@@ -63,25 +68,48 @@ def simulate(folder, deck):
 
 
 def compare(folder):
-    """Slopes at 1.1 A of the channel and the model, and their outputs at 1.1 A."""
+    """The model against the channel: slope and output at 1.1 A, line change, departure from the endpoint line."""
     try:
-        table = fit.read_table(str(folder / "compare.dat"), ["channel", "model"])
+        table = fit.read_table(str(folder / "compare.dat"), ["rail", "channel", "model"])
     except fit.FitError as error:
         raise BenchError(str(error)) from None
-    level, channel, model = table["time"], table["channel"], table["model"]
-    if len(level) != 3 or abs(level[1] - 1.1) > 1e-9:
-        raise BenchError("compare.dat: expected the levels 1.0, 1.1 and 1.2 A")
-    if abs(channel[1] - 0.5 * 1.1) > LIVE_WINDOW:
-        raise BenchError(f"the channel does not run: {channel[1]:.4f} V at 1.1 A")
-    if abs(model[1] - 0.5 * 1.1) > LIVE_WINDOW:
-        raise BenchError(f"the model does not run: {model[1]:.4f} V at 1.1 A")
-    channel_slope = (channel[2] - channel[0]) / (level[2] - level[0])
-    model_slope = (model[2] - model[0]) / (level[2] - level[0])
+    level, rail, channel, model = (table[name] for name in ("time", "rail", "channel", "model"))
+    if len(level) != len(LEVELS) or np.max(np.abs(level - LEVELS)) > 1e-6:
+        raise BenchError(f"compare.dat: expected the levels {', '.join(f'{value:g}' for value in LEVELS)} A")
+    if np.ptp(rail[:-2]) > 1e-3 or abs(rail[-2] - 4.5) > 1e-3 or abs(rail[-1] - 9.0) > 1e-3:
+        raise BenchError("compare.dat: expected the staircase at one rail, then 4.5 and 9 V")
+
+    # Live check at 1.1 A
+    middle = LEVELS.index(1.1)
+    for name, values in (("channel", channel), ("model", model)):
+        if abs(values[middle] - 0.5 * 1.1) > LIVE_WINDOW:
+            raise BenchError(f"the {name} does not run: {values[middle]:.4f} V at 1.1 A")
+
+    # Slopes from 1.0 to 1.2 A
+    below, above = LEVELS.index(1.0), LEVELS.index(1.2)
+    channel_slope = (channel[above] - channel[below]) / (level[above] - level[below])
+    model_slope = (model[above] - model[below]) / (level[above] - level[below])
+
+    # Departure from the endpoint line over the transfer bench's nine currents
+    nine = [LEVELS.index(value) for value in TRANSFER]
+    current = np.array(TRANSFER)
+    departure = {}
+    for name, values in (("channel", channel), ("model", model)):
+        chosen = values[nine]
+        chord = chosen[0] + (chosen[-1] - chosen[0]) * (current - current[0]) / (current[-1] - current[0])
+        departure[name] = chosen - chord
+
     return {
         "gain_err_pct": 100 * (model_slope / channel_slope - 1),
         "channel_gain_v_per_a": channel_slope,
         "model_slope_v_per_a": model_slope,
-        "out_err_mv": 1e3 * (model[1] - channel[1]),
+        "out_err_mv": 1e3 * (model[middle] - channel[middle]),
+        "channel_line_mv": 1e3 * (channel[-1] - channel[-2]),
+        "model_line_mv": 1e3 * (model[-1] - model[-2]),
+        "line_err_mv": 1e3 * ((model[-1] - model[-2]) - (channel[-1] - channel[-2])),
+        "channel_nonlin_pct": 100 * np.max(np.abs(departure["channel"])) / FULL_SCALE,
+        "model_nonlin_pct": 100 * np.max(np.abs(departure["model"])) / FULL_SCALE,
+        "bow_err_pct": 100 * np.max(np.abs(departure["model"] - departure["channel"])) / FULL_SCALE,
     }
 
 
@@ -102,7 +130,7 @@ def run():
     link = folder / "railsense.osdi"
     link.unlink(missing_ok=True)
     link.symlink_to(OSDI)
-    progress("channel and model at 1.0, 1.1 and 1.2 A")
+    progress("channel and model over the load staircase and the rail steps")
     simulate(folder, write_deck(folder, "compare", header, netlist, '.include "railsense.model"\n'))
     values = fit.figures(params, sense, mirror, buffer) | compare(folder)
     for name, value in values.items():

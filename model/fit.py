@@ -4,12 +4,14 @@ import os
 import sys
 
 import numpy as np
+from numpy.polynomial import Polynomial
 from scipy.optimize import minimize_scalar
 
 R_SHUNT = 0.025
 VSH_REF = 1.1 * R_SHUNT
 HOLD = 10e-6
 WINDOW = 5e-6
+BOW_SPAN = (2.2 - 0.44) * R_SHUNT
 
 
 class FitError(Exception):
@@ -123,6 +125,20 @@ def straight_line(x, y, what):
     return float(slope), float(intercept)
 
 
+def parabola(x, y, what):
+    """Least-squares parabola over at least three distinct x, as a polynomial in x itself; it must rise."""
+    x, y = np.asarray(x), np.asarray(y)
+    if len(np.unique(np.round(x / max(np.ptp(x), 1e-30), 6))) < 3:
+        raise FitError(f"{what}: fewer than three distinct levels")
+    shape = Polynomial.fit(x, y, 2).convert()
+
+    # Refuse a flat block as well as a falling one: rounding alone gives a slope of either sign
+    rise = shape(x.max()) - shape(x.min())
+    if np.any(shape.deriv()(x) <= 0) or rise < 0.1 * np.max(np.abs(y)):
+        raise FitError(f"{what}: the output does not rise with the input")
+    return shape
+
+
 def power_law(points, reference, what):
     """Pole frequency at `reference` and its exponent, from (level, tau) pairs."""
     if not points:
@@ -136,7 +152,7 @@ def power_law(points, reference, what):
 
 
 def fit_sense(folder):
-    """I4 against the shunt voltage and the rail; the loop's pole against the shunt voltage."""
+    """I4 against the shunt voltage (a parabola) and the rail; the loop's pole against the shunt voltage."""
     data = read_table(os.path.join(folder, "sense.dat"), ["vsh", "vrail", "i4", "irsp", "irsn"])
     time = data["time"]
     steps = plateaus(time, data["vsh"], data["vrail"])
@@ -146,9 +162,8 @@ def fit_sense(folder):
               for _, end in steps]
     rail = levels[0]["vrail"]
     nominal = [item for item in levels if abs(item["vrail"] - rail) < 1e-3]
-    gm, intercept = straight_line([item["vsh"] for item in nominal], [item["i4"] for item in nominal], "sense gain")
-    if gm <= 0:
-        raise FitError(f"sense.dat: I4 does not rise with the shunt voltage (slope {gm:.3g} A/V)")
+    shape = parabola([item["vsh"] for item in nominal], [item["i4"] for item in nominal], "sense.dat, I4")
+    gm = float(shape.deriv()(VSH_REF))
     middle = min(levels, key=lambda item: abs(item["vsh"] - VSH_REF))["vsh"]
     line = [item for item in levels if abs(item["vsh"] - middle) < 1e-6]
     line_gm, _ = straight_line([item["vrail"] for item in line], [item["i4"] for item in line], "line sensitivity")
@@ -156,12 +171,11 @@ def fit_sense(folder):
     rsn = straight_line([item["vsh"] for item in nominal], [item["irsn"] for item in nominal], "RSN current")
     flat_rail = [step for step, item in zip(steps, levels) if abs(item["vrail"] - rail) < 1e-3]
     poles = edges(time, flat_rail, data["vsh"], data["i4"])
-    return {"gm": gm, "vos": intercept / gm, "line_gm": line_gm, "vrail": rail, "poles": poles,
-            "irsp": rsp, "irsn": rsn}
+    return {"shape": shape, "gm": gm, "line_gm": line_gm, "vrail": rail, "poles": poles, "irsp": rsp, "irsn": rsn}
 
 
 def fit_mirror(folder):
-    """Output voltage on R_L against I4, the mirror's supply current, and its pole against I4."""
+    """Output voltage on R_L against I4 (a parabola), the mirror's supply current, and its pole against I4."""
     data = read_table(os.path.join(folder, "mirror.dat"), ["iin", "vload", "idd"])
     time = data["time"]
     steps = plateaus(time, data["iin"])
@@ -170,15 +184,13 @@ def fit_mirror(folder):
     iin = [level(time, data["iin"], end) for _, end in steps]
     vload = [level(time, data["vload"], end) for _, end in steps]
     idd = [level(time, data["idd"], end) for _, end in steps]
-    resistance, offset = straight_line(iin, vload, "mirror transresistance")
-    if resistance <= 0:
-        raise FitError(f"mirror.dat: VLOAD does not rise with I4 ({resistance:.3g} Ohm)")
+    shape = parabola(iin, vload, "mirror.dat, VLOAD")
     supply = straight_line(iin, idd, "mirror supply current")
-    return {"rm": resistance, "v0": offset, "idd": supply, "poles": edges(time, steps, data["iin"], data["vload"])}
+    return {"shape": shape, "idd": supply, "poles": edges(time, steps, data["iin"], data["vload"])}
 
 
 def fit_buffer(folder):
-    """Gain and offset over the input range, the output's reach, the supply current, the closed-loop pole."""
+    """Transfer over the input range (a parabola), the output's reach, the supply current, the closed-loop pole."""
     data = read_table(os.path.join(folder, "buffer.dat"), ["vin", "vout", "idd", "vdd"])
     time = data["time"]
     steps = plateaus(time, data["vin"])
@@ -186,9 +198,7 @@ def fit_buffer(folder):
         raise FitError(f"buffer.dat: {len(steps)} plateaus, too few")
     found = [{name: level(time, data[name], end) for name in ("vin", "vout", "idd", "vdd")} for _, end in steps]
     inside = [item for item in found if 0.05 <= item["vin"] <= 0.7]
-    gain, offset = straight_line([item["vin"] for item in inside], [item["vout"] for item in inside], "buffer gain")
-    if gain <= 0:
-        raise FitError(f"buffer.dat: the output does not follow the input (gain {gain:.3g})")
+    shape = parabola([item["vin"] for item in inside], [item["vout"] for item in inside], "buffer.dat, output")
     lowest = min(found, key=lambda item: item["vin"])
     highest = max(found, key=lambda item: item["vin"])
     if lowest["vin"] > 0.01 or highest["vin"] < 0.8:
@@ -202,22 +212,25 @@ def fit_buffer(folder):
     ratio = (math.log(magnitude[0] / math.sqrt(2)) - math.log(magnitude[k - 1])) / (
         math.log(magnitude[k]) - math.log(magnitude[k - 1]))
     pole = math.exp(math.log(frequency[k - 1]) + ratio * (math.log(frequency[k]) - math.log(frequency[k - 1])))
-    return {"ab": gain, "vob": offset, "vomin": lowest["vout"], "vhead": highest["vdd"] - highest["vout"],
+    return {"shape": shape, "vomin": lowest["vout"], "vhead": highest["vdd"] - highest["vout"],
             "idd": float(np.mean([item["idd"] for item in inside])), "pole": pole}
 
 
 def compose(sense, mirror, buffer):
-    """The channel's parameters: out = gain (vsh + vos) + kline (vrail - vrail0), three lags."""
-    gain = sense["gm"] * mirror["rm"] * buffer["ab"]
-    vos = sense["vos"] + (buffer["ab"] * mirror["v0"] + buffer["vob"]) / gain
+    """The channel's parameters: out = gain (vsh + vos) + bow (vsh - vshref)^2 + kline (vrail - vrail0), three lags."""
+    transfer = buffer["shape"](mirror["shape"](sense["shape"]))
+    gain = float(transfer.deriv()(VSH_REF))
+    i4 = float(sense["shape"](VSH_REF))
+    vload = float(mirror["shape"](i4))
     fsense, nsense = power_law(sense["poles"], VSH_REF, "sense pole")
-    mirror_points = [(i4 / sense["gm"] - sense["vos"], tau) for i4, tau in mirror["poles"]]
+    mirror_points = [(VSH_REF + (current - i4) / sense["gm"], tau) for current, tau in mirror["poles"]]
     fmirror, nmirror = power_law(mirror_points, VSH_REF, "mirror pole")
     idd_slope, idd_zero = mirror["idd"]
     return {
         "gain": gain,
-        "vos": vos,
-        "kline": sense["line_gm"] * mirror["rm"] * buffer["ab"],
+        "vos": float(transfer(VSH_REF)) / gain - VSH_REF,
+        "bow": float(transfer.deriv(2)(VSH_REF)) / 2,
+        "kline": sense["line_gm"] * float(mirror["shape"].deriv()(i4)) * float(buffer["shape"].deriv()(vload)),
         "vrail0": sense["vrail"],
         "fsense": fsense,
         "nsense": nsense,
@@ -231,7 +244,7 @@ def compose(sense, mirror, buffer):
         "grsp": sense["irsp"][0],
         "irsn0": sense["irsn"][1],
         "grsn": sense["irsn"][0],
-        "idd0": buffer["idd"] + idd_zero + idd_slope * sense["gm"] * sense["vos"],
+        "idd0": buffer["idd"] + idd_zero + idd_slope * (i4 - sense["gm"] * VSH_REF),
         "gdd": idd_slope * sense["gm"],
     }
 
@@ -254,10 +267,13 @@ def model_card(params, name="railsense_fit"):
 
 def figures(params, sense, mirror, buffer):
     """The fitted parameters as figures, in the units the rows use."""
+    i4 = float(sense["shape"](VSH_REF))
+    vload = float(mirror["shape"](i4))
     return {
         "model_gain_v_per_a": params["gain"] * R_SHUNT,
         "model_gain_err_pct": 100 * (params["gain"] * R_SHUNT / 0.5 - 1),
         "model_vos_mv": 1e3 * params["vos"],
+        "model_bow_mv": -1e3 * params["bow"] * (BOW_SPAN / 2) ** 2,
         "model_kline_mv_per_v": 1e3 * params["kline"],
         "model_fsense_khz": 1e-3 * params["fsense"],
         "model_nsense": params["nsense"],
@@ -265,8 +281,8 @@ def figures(params, sense, mirror, buffer):
         "model_nmirror": params["nmirror"],
         "model_fbuffer_khz": 1e-3 * params["fbuffer"],
         "sense_gm_ua_per_mv": 1e3 * sense["gm"],
-        "mirror_rm_kohm": 1e-3 * mirror["rm"],
-        "buffer_gain": buffer["ab"],
+        "mirror_rm_kohm": 1e-3 * float(mirror["shape"].deriv()(i4)),
+        "buffer_gain": float(buffer["shape"].deriv()(vload)),
     }
 
 

@@ -7,9 +7,10 @@ module railsense(rsp, rsn, out, vdd, vss);
     electrical rsp, rsn, out, vdd, vss;
     electrical sense, mirror, buffer;
 
-    // Transfer (V/V from the shunt, V at the shunt, V/V from the rail)
+    // Transfer (V/V, V at the shunt, V/V^2 about vshref, V/V from the rail)
     parameter real gain = 20.0;
     parameter real vos = 0.0;
+    parameter real bow = 0.0;
     parameter real kline = 0.0;
     parameter real vrail0 = 6.75 from (0:inf);
 
@@ -43,7 +44,7 @@ module railsense(rsp, rsn, out, vdd, vss);
         vrail = V(rsp, vss);
 
         // Static transfer
-        target = gain * (vsh + vos) + kline * (vrail - vrail0);
+        target = gain * (vsh + vos) + bow * pow(vsh - vshref, 2) + kline * (vrail - vrail0);
 
         // Pole scaling, held above a tenth of vshref so that zero current stays finite
         drive = max(vsh, 0.1 * vshref) / vshref;

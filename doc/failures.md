@@ -269,3 +269,22 @@ and stand in signoff/pending with the reason.
 np.loadtxt only warns on a file with no data, so a numpy warning and a source line came before an
 unhelpful "(0, 1) values for 0 names" reason. Fix: read_wave checks for a header and for data rows
 before loadtxt and fails with one line; the cases wave_empty and wave_header_only cover it.
+
+### The model's line and offset terms were not judged (model bench, every corner, model)
+The comparison ran at one rail and three currents, so a model whose line term had the wrong sign still
+passed every row. Fix: the comparison steps the rail 4.5 -> 9 V at 1.1 A beside the channel, with the
+rows model_out and model_line (+-1 mV each). A copy of the tt card with its line term negated reads
+line_err_mv = -2.29 mV, outside the row.
+
+### The model records' nonlinearity could not fail (model records, every corner, model)
+The model was a straight line, so its nonlinearity was only the clamp's rounding (0.0001 % FS).
+Fix: each block is fitted as a parabola and the three are composed into a bow term about 1.1 A, held
+by the row model_bow. The records' nonlinearity reads 0.0155, 0.0603 and 0.0402 % FS against the
+channel's 0.0154, 0.0625 and 0.0328 % FS at tt, ss_cold and ff_hot (model bench, same run).
+
+### The model's pytest took 1.4 million points (compiled model in ngspice, 100 MHz poles)
+The transient ran with a 5 ns step and no cap around the model's fast internal lags. Fix: a 10 ns
+step with a 10 ns cap, about 11 thousand points.
+
+### A log check for "rror" failed every run of the mirror deck (model tests)
+The substring matches "mirror". Fix: the bench's error-line pattern, in model/records.py too.
