@@ -21,7 +21,7 @@ Vmm   mmflag 0 {MC_MM_SWITCH}
 .control
 set num_threads=1
 echo "overload: transient to 200 us"
-tran 20n 200u 0 100n
+tran 20n 200u 0 10n
 let vref = -99
 meas tran vref avg v(out) from=55u to=60u
 * Live check at 2.2 A before the overload (DR8)

@@ -41,7 +41,7 @@ foreach rl 20.45 4.09
   if $rl lt 10
     set stem = ramp_hi
   end
-  tran 20n 62u 0 100n
+  tran 20n 62u 0 10n
 
   * Check the channel runs
   * The window is 5 % FS of 0.5 V/A x I, widened to 25 % FS in a mismatch sample. A dead channel

@@ -14,7 +14,10 @@ XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * VCASN_LV feed, 1 uA into MPF
 XMPCN vcasn_lv vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Start-up feed, ~0.2 uA into VSU
-XMPSU vsu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two l=4.5 in series, because MNK's channel charge pulls VSU about 1 mV below VSS when m1 falls.
+* A single device then saw more than VDD.
+XMPSUa su  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPSUb vsu vbp su  vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VCASP diode
 * W/L 1/4 puts VSG about 0.25 V above the outmirror cascodes', the PMOS units' VSD
 XMPCP vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,12 +29,18 @@ XMP6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 
 * which keeps the systematic offset small.
 XMN6 out x vss vss sky130_fd_pr__nfet_01v8 w=260 l=1 ad=75.4 as=75.4 pd=520.58 ps=520.58
 
+* Output clamp
+* MPC feeds X once OUT comes within about 0.1 V of VDD, so MN6 stays on in overload and OUT stays
+* below VDD. Without it X fell to VSS, and its rise at recovery lifted OUT above VDD through Cc.
+* W/L 8: wider leaks into X at VDD - 0.3 V when hot, narrower clamps too close to VDD.
+XMPC x vbp out vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * Miller compensation
 * Rz above 1/gm6 moves the right-half-plane zero into the left half plane
 XRZ x z vss sky130_fd_pr__res_high_po w=1 l=25
 * Cc 1.8 pF, for 60 deg of phase margin into 2 pF
 XCC z out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* wire load estimate: x runs MN4/MP1 drains to the MN6 gate and Rz (~40 um of met1)
+* wire load estimate: x runs MN4/MP1/MPC drains to the MN6 gate and Rz (~40 um of met1)
 Cw_x x vss 5f
 * wire load estimate: d joins MP2 drain and the MN3/MN4 gates (~30 um of met1)
 Cw_d d vss 4f

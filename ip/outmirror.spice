@@ -12,6 +12,10 @@ XMNO x1 iin vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=
 * NMOS cascode
 * W/L 16 for weak inversion and a low VDS(sat) at 1.62 V
 XMNC gp vcasn_lv x1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* X1 hold, 53 fF
+* X1 floats while MNO and MNC are both off in a rail ramp, and VCASN_LV's rise lifted it to
+* 1.8..2.0 V, above VDD at 1.62 V and past the rating at sf. The cap keeps it under 1 V.
+XCX1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Cascode gate follower
 * W/L 3/4 so VSG_F matches VGS_MNC and X1 follows V(iin). Own n-well at its source, no body effect.

@@ -216,7 +216,8 @@ rest on schematics). Every corner's VDD and rail as named; ramp and the phase ma
 
 Every locked row these benches feed is met at every crossing. The modes bench's start-up reads
 26.2..56.2 us and its peak-to-peak 24..45 mV there, the same misses as at the three corners
-(signoff/pending). Nothing was mended for the crossings, so no case was added as a row.
+(signoff/pending). The 01v8 column of this run used the benches' 100 ns largest step; the run with
+10 ns steps below found three misses at VDD 1.98 V and -40 C and at sf, which were mended.
 
 ### Mirror drawn 1:8 as the model's planted fault left the channel dead to every bench (model bench, tt, signoff sim)
 Cause: one output unit fewer is -11 % of gain, 61 mV off at 1.1 A, outside the 5 % FS live window
@@ -288,3 +289,26 @@ step with a 10 ns cap, about 11 thousand points.
 
 ### A log check for "rror" failed every run of the mirror deck (model tests)
 The substring matches "mirror". Fix: the bench's error-line pattern, in model/records.py too.
+
+### 01v8 |Vds| over 1.98 V at VDD 1.98 V and -40 C (overload and ramp, crossings, extracted core)
+A second crossing run (`signoff sim` of a scratch configuration with 16 corners: the project's three
+and 13 crossings of process, R and C, VDD, temperature and rail; overload and ramp with a 10 ns
+largest step; not committed) read MN6 at 1.9845 V in the overload recovery and 1.9844 V on the ramp
+at ss, high R and C, 1.98 V, -40 C; tt, fs and sf at 1.98 V and -40 C missed by 3..4 mV too. OUT sat
+at VDD with X at VSS, and at recovery the first stage's tail current flowed through Cc into OUT while
+MN6 was still off, lifting OUT up to 4.5 mV above VDD. Fix: MPC (pfet_01v8 w=8 l=1 from OUT to X, gate
+on VBP) feeds X once OUT is within about 0.1 V of VDD, so MN6 stays on and OUT stays at least 36 mV
+under VDD. The same corners now read 1.943 V (overload) and 1.977 V (ramp, MP6 at VDD less OUT), and
+buffer_pm is 64.97 deg at its worst crossing (was 65.00). The case is kept as the rows
+lv_vds_overload_vddmax_cold and lv_vds_ramp_vddmax_cold (VDD 1.98 V and -40 C at each corner).
+
+### The start-up feed MPSU over 1.98 V (ramp, crossing ss, 1.98 V, -40 C, extracted core)
+MPSU read 1.9812 V. When m1 falls, MNK's channel charge pulls VSU about 1 mV below VSS. Fix: MPSU as
+two w=2 l=4.5 devices in series; the lower one now reads at most 1.94 V (same crossing run).
+
+### The output mirror's X1 floated to 2.0 V in the rail ramp (ramp, crossing sf, 1.98 V, -40 C, extracted core)
+MNO read 2.00 V with a 5 ns step, and X1 rose above VDD at ff and ss at 1.62 V; the ramp bench's
+100 ns largest step hid it. MNO and MNC are both off while IIN rises, and VCASN_LV's rise lifts the
+floating X1. Fix: a 53 fF MIM from X1 to VSS keeps X1 under 0.96 V at every crossing, and the ramp
+and overload benches now take a 10 ns largest step. The process corner cannot be set by a row, so
+this case stays in this record (crossing run above).
