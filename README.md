@@ -22,40 +22,56 @@ The figures come from one `signoff run` of each configuration. signoff/railsense
 corners tt (1.8 V, 27 C, rail 6.75 V), ss_cold (ss, high R and C, 1.62 V, -40 C, rail 4.5 V) and
 ff_hot (ff, low R and C, 1.98 V, 125 C, rail 9 V). "Extracted core" means sense_core, sense_hp and
 rarray from their extracted layouts and the output mirror, bias and buffer from their schematics.
-signoff/sense.toml and signoff/rarray.toml run the extracted stage and array alone. Rows that
-name -40 and 125 C ran at both at each corner, and "worst" is the worst corner's figure.
+The extraction holds capacitance only, so the netlists one level up carry the resistance of every
+current path: the routes between the leaves as drawn in the floor plan, with their vias, and the
+paths inside each leaf that feed R_K, R_L or the Kelvin lines, which `make layout` prints from the
+drawn geometry (layout/paths.py). signoff/sense.toml and signoff/rarray.toml run the extracted
+stage and array alone. Rows that name -40 and 125 C ran at both at each corner, and "worst" is the
+worst corner's figure.
 
 | figure | limit | worst (where) | run | view |
 |---|---|---|---|---|
-| worst error, 0.44..2.2 A | 2.0 % FS (tt), 3.0 % FS | 0.297 % FS (ss_cold), 0.055 % FS at tt | transfer | extracted core |
-| gain error | +-2 % | -0.469 % (ss_cold) | transfer | extracted core |
+| worst error, 0.44..2.2 A | 2.0 % FS (tt), 3.0 % FS | 0.294 % FS (ss_cold), 0.056 % FS at tt | transfer | extracted core |
+| gain error | +-2 % | -0.466 % (ss_cold) | transfer | extracted core |
 | nonlinearity | 0.5 % FS | 0.063 % FS (ss_cold) | transfer | extracted core |
-| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.75 mV (tt) | transfer | extracted core |
+| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.50 mV (tt) | transfer | extracted core |
 | line change 4.5 -> 9 V at 1.1 A | 11 mV | 1.29 mV (ff_hot) | railsweep | extracted core |
 | largest HV Vgs / Vds, rail sweep | 5.0 / 10.0 V | 1.97 / 8.24 V | railsweep | extracted core |
 | largest HV Vgs / Vds, 1 us rail ramp | 5.0 / 10.0 V | 1.98 / 8.92 V | ramp | extracted core |
-| start-up after the ramp | 25 us | 21.5 us (ss_cold, 125 C) | ramp | extracted core |
-| settling 0.44 -> 2.2 A | 10 us | 9.15 us (ss_cold, 125 C) | step | extracted core |
+| start-up after the ramp | 25 us | 21.4 us (ss_cold, 125 C) | ramp | extracted core |
+| settling 0.44 -> 2.2 A | 10 us | 9.07 us (ss_cold, 125 C) | step | extracted core |
 | power, 9 V rail, 1.1 A | 1.0 mW | 0.200 mW (tt) | power | extracted core |
 | buffer phase margin | 60 deg | 65.8 deg (ff_hot, 125 C) | buffer_ac | schematic |
-| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg | 71.4 deg (ff_hot, -40 C) | loop_ac | extracted core |
-| sense stage alone, gain (sense_gain) | +-2 % | 0.072 % (ff_hot) | sense_dc | extracted |
+| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg | 71.2 deg (ff_hot, -40 C) | loop_ac | extracted core |
+| sense stage alone, gain (sense_gain) | +-2 % | -0.038 % (ss_cold) | sense_dc | extracted |
 | array alone, R_L / R_K (rarray_ratio) | +-2 % | -0.002 % (ss_cold) | rarray_dc | extracted |
-| model against the channel, gain at 1.1 A (model_gain) | +-0.5 % | -0.116 % (ss_cold) | model | model, fitted from extracted core blocks |
+| model against the channel, gain at 1.1 A (model_gain) | +-0.5 % | -0.098 % (ff_hot) | model | model, fitted from extracted core blocks |
 
 Project rows (not locked):
 
 | figure | limit | worst (where) | run | view |
 |---|---|---|---|---|
-| largest 01v8 Vgs / Vds, sweep, ramp, overload, modes | 1.98 / 1.98 V | 1.45 / 1.979 V | railsweep, ramp, overload, modes | extracted core |
-| overload Vgs / Vds, recovery | 5.0 / 10.0 V, 20 us | 2.79 / 8.05 V, 10.9 us | overload | extracted core |
-| down step 2.2 -> 0.44 A | 20 us | 19.4 us (ss_cold, 125 C) | step | extracted core |
-| gain spread, 3 sigma of 30 samples | 1.4 % | 1.466 % (tt), not met | transfer | extracted core |
-| start-up with VDD after the rail | 25 us | 56.7 us (ff_hot), not met | modes | extracted core |
-| output at zero current | 50 mV | 36.0 mV (tt) | modes | extracted core |
-| zero-current peak-to-peak | 11 mV | 37.9 mV (ff_hot), not met | modes | extracted core |
+| largest 01v8 Vgs / Vds, sweep, ramp, overload, modes | 1.98 / 1.98 V | 1.80 / 1.977 V | railsweep, ramp, overload, modes | extracted core |
+| largest 01v8 Vds at VDD 1.98 V and -40 C, overload / ramp | 1.98 V | 1.944 / 1.977 V | overload, ramp | extracted core |
+| overload Vgs / Vds, recovery | 5.0 / 10.0 V, 20 us | 2.79 / 8.05 V, 10.7 us | overload | extracted core |
+| down step 2.2 -> 0.44 A | 20 us | 19.2 us (ss_cold, 125 C) | step | extracted core |
+| gain spread, 3 sigma of 30 samples | 1.4 % | 1.139 % (tt) | transfer | extracted core |
+| start-up with VDD after the rail | 25 us | 55.1 us (ff_hot), not met | modes | extracted core |
+| output at zero current | 50 mV | 35.5 mV (tt) | modes | extracted core |
+| zero-current peak-to-peak | 11 mV | 38.1 mV (ff_hot), not met | modes | extracted core |
 | R_L / R_K budget, its sigma over 30 samples | 0.1 %, 0.2 % | -0.002 %, 0.153 % | rarray_dc | extracted |
-| the model's own gain against 0.5 V/A (model_own_gain) | +-2 % | -0.523 % (ss_cold) | model | model, fitted from extracted core blocks |
+| R_L's foot, drawn path (foot_ohm) | 2.5 Ohm | 1.10 Ohm | paths | drawn geometry |
+| current paths that need li1 or a tap, rarray / sense_core / sense_hp | 0 | 0 / 0 / 0 | paths | drawn geometry |
+| path resistances carried one level up against the drawing | 5 % | 0.29 % (rarray) | paths | drawn geometry |
+| the model's own gain against 0.5 V/A (model_own_gain) | +-2 % | -0.392 % (ss_cold) | model | model, fitted from extracted core blocks |
+| model against the channel, output at 1.1 A (model_out) | +-1 mV | -0.033 mV (ss_cold) | model | model and extracted core |
+| model against the channel, line change 4.5 -> 9 V (model_line) | +-1 mV | +0.0014 mV (ss_cold) | model | model and extracted core |
+| model against the channel, bow over nine currents (model_bow) | 0.05 % FS | 0.029 % FS (ff_hot) | model | model and extracted core |
+
+The gain spread read 1.466 % before this netlist gained the buffer's output clamp, the split
+start-up feed and the output mirror's hold capacitor. With those devices the same seeds draw
+differently for every device after them, and the row now reads 1.139 %. A 30-sample estimate of a
+sigma is itself uncertain by about 13 % (one sigma), so the row is met but not by a wide margin.
 
 ## Commands
 
@@ -72,14 +88,17 @@ Verilog-A model, `make records` writes the long sweeps through it into doc/model
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means every failing item is listed in signoff/pending, which CI prints. signoff/sense.toml and
 signoff/rarray.toml read SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and in Magic's
-full rules, LVS match, their rows met on the extracted netlists). signoff/railsense.toml reads
-SIGNOFF OPEN, and these items are open:
+full rules, LVS match, their rows met on the extracted netlists, their planted faults caught).
+signoff/railsense.toml reads SIGNOFF OPEN, and these items are open:
 
-- start-up with VDD after the rail, 56.7 us against 25 us
-- the peak-to-peak output at zero current, 37.9 mV against 11 mV
-- the gain spread, 1.466 % against 1.4 %
+- start-up with VDD after the rail, 55.1 us against 25 us
+- the peak-to-peak output at zero current, 38.1 mV against 11 mV
 - the planted fault hp3_source_on_va, a listed miss in the channel that LVS catches in
   signoff/sense.toml
+- the planted layout fault foot_on_li1, a listed miss in the channel (the extraction holds no
+  resistance) that foot_ohm catches in signoff/rarray.toml
+- the diffusion and poly fill blocks, which Magic's sky130 tech reads as obstructions that remove
+  the devices under them (a `tool:` row); the metal fill blocks are drawn
 
 The output mirror, bias and buffer are not drawn yet.
 
@@ -95,4 +114,5 @@ and the runs that close them.
 The project needs `signoff` (its sign-off command, installed on the machine), ngspice, Magic,
 Netgen, KLayout with its Python module (klayout.db) and OpenVAF for the Verilog-A model. `make`
 installs the Python packages the scripts import (numpy, scipy, pytest and klayout, and matplotlib
-for `make plots`) when they are missing, and draws the core into build/gds first.
+for `make plots`) when they are missing, and draws the core into build/gds first. The path
+resistances (layout/paths.py) run in python3 with klayout, numpy and scipy.

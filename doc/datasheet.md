@@ -57,15 +57,19 @@ in parentheses.
 
 | bench and condition | HV \|Vgs\| | HV \|Vds\| | 01v8 \|Vgs\| | 01v8 \|Vds\| |
 |---|---|---|---|---|
-| railsweep, rail 4.5 -> 9 V at 1.1 A | 1.97 V (ss_cold) | 8.24 V (ff_hot) | 1.38 V (ss_cold) | 1.9751 V (ff_hot) |
-| ramp, rail 0 -> 9 V in 1 us, 0.44 and 2.2 A | 1.98 V (ff_hot) | 8.92 V (ss_cold) | 1.45 V (ss_cold) | 1.9787 V (ff_hot) |
-| overload, 9 V, 4.4 A then 10 A, back to 2.2 A | 2.79 V (ff_hot) | 8.05 V (tt) | 1.44 V (ss_cold) | 1.9784 V (ff_hot) |
-| modes, VDD after the rail, 0.2 A reversed | no row | no row | 1.44 V (ss_cold) | 1.9775 V (ff_hot) |
+| railsweep, rail 4.5 -> 9 V at 1.1 A | 1.97 V (ss_cold) | 8.24 V (ff_hot) | 1.38 V (ss_cold) | 1.919 V (ff_hot) |
+| ramp, rail 0 -> 9 V in 1 us, 0.44 and 2.2 A | 1.98 V (ff_hot) | 8.92 V (ss_cold) | 1.45 V (ss_cold) | 1.961 V (ff_hot) |
+| ramp at VDD 1.98 V and -40 C | | | | 1.977 V (ss_cold) |
+| overload, 9 V, 4.4 A then 10 A, back to 2.2 A | 2.79 V (ff_hot) | 8.05 V (tt) | 1.44 V (ss_cold) | 1.922 V (ff_hot) |
+| overload at VDD 1.98 V and -40 C | | | | 1.944 V (tt) |
+| modes, VDD after the rail, 0.2 A reversed | no row | no row | 1.80 V (ff_hot) | 1.977 V (ff_hot) |
 | limit | 5.0 V | 10.0 V | 1.98 V | 1.98 V |
 
-The largest 01v8 |Vds| is within 2 mV of its limit at ff_hot, where VDD is 1.98 V, so you must
-not run VDD above 1.98 V. After the 10 A overload the output is back within 1 % FS of its 2.2 A
-value in 10.9 us (ff_hot, limit 20 us).
+The largest 01v8 |Vds| is within 3 mV of its limit where VDD is 1.98 V (the PMOS output source MP6
+with OUT at rest near 0 V, and the mirror drains in modes), so you must not run VDD above 1.98 V.
+The ramp and overload benches take a 10 ns largest step, fine enough for the fast edges of the
+internal nodes. After the 10 A overload the output is back within 1 % FS of its 2.2 A value in
+10.7 us (ff_hot, limit 20 us).
 
 ## Electrical characteristics
 
@@ -86,42 +90,54 @@ The specification's rows:
 
 | parameter | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| worst error, 0.44..2.2 A | 2.0 % FS | 0.055 % FS | tt | extracted core | transfer |
-| worst error, 0.44..2.2 A | 3.0 % FS | 0.297 % FS | ss_cold | extracted core | transfer |
-| gain error against 0.5 V/A | +-2 % | -0.469 % | ss_cold | extracted core | transfer |
+| worst error, 0.44..2.2 A | 2.0 % FS | 0.056 % FS | tt | extracted core | transfer |
+| worst error, 0.44..2.2 A | 3.0 % FS | 0.294 % FS | ss_cold | extracted core | transfer |
+| gain error against 0.5 V/A | +-2 % | -0.466 % | ss_cold | extracted core | transfer |
 | nonlinearity | 0.5 % FS | 0.063 % FS | ss_cold | extracted core | transfer |
-| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.75 mV | tt | extracted core | transfer |
+| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.50 mV | tt | extracted core | transfer |
 | line, rail 4.5 -> 9 V at 1.1 A | 11 mV | 1.29 mV | ff_hot | extracted core | railsweep |
-| settling to 1 % of the step, 0.44 -> 2.2 A | 10 us | 9.15 us | ss_cold, 125 C | extracted core | step |
-| start-up after the 1 us rail ramp | 25 us | 21.5 us | ss_cold, 125 C | extracted core | ramp |
+| settling to 1 % of the step, 0.44 -> 2.2 A | 10 us | 9.07 us | ss_cold, 125 C | extracted core | step |
+| start-up after the 1 us rail ramp | 25 us | 21.4 us | ss_cold, 125 C | extracted core | ramp |
 | power from rail and VDD, 9 V, 1.1 A | 1.0 mW | 0.200 mW | tt | extracted core | power |
 | buffer phase margin, 2 pF | 60 deg min | 65.8 deg | ff_hot, 125 C | schematic | buffer_ac |
-| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg min | 71.4 deg | ff_hot, -40 C | extracted core | loop_ac |
-| sense stage alone, I4 against (4/9) I_RK | +-2 % | 0.072 % | ff_hot | extracted | sense_dc |
+| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg min | 71.2 deg | ff_hot, -40 C | extracted core | loop_ac |
+| sense stage alone, I4 against (4/9) I_RK | +-2 % | -0.038 % | ss_cold | extracted | sense_dc |
 | array alone, R_L/R_K against 10 | +-2 % | -0.002 % | ss_cold | extracted | rarray_dc |
-| model against the channel, gain at 1.1 A | +-0.5 % | -0.116 % | ss_cold | model, fitted from extracted core blocks | model |
-| offset, stretch | 2.0 mV | 2.75 mV, missed | tt | extracted core | transfer |
+| model against the channel, gain at 1.1 A | +-0.5 % | -0.098 % | ff_hot | model, fitted from extracted core blocks | model |
+| offset, stretch | 2.0 mV | 2.50 mV, missed | tt | extracted core | transfer |
 | nonlinearity, stretch | 0.2 % FS | 0.063 % FS | ss_cold | extracted core | transfer |
 
-The stretch rows are printed and gate nothing. The offset of 2.75 mV at the shunt equals 110 mA
-of load current, or 55 mV at OUT.
+The stretch rows are printed and gate nothing. The offset of 2.50 mV at the shunt equals 100 mA
+of load current, or 50 mV at OUT. The mismatch rows draw a fixed seed for each device in netlist
+order, so a netlist with more devices draws differently: this run's offset reads 2.50 mV where the
+same seeds gave 2.75 mV before the buffer's clamp, the split start-up feed and the mirror's hold
+capacitor were added.
 
 The project's own rows:
 
 | parameter | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| settling, down step 2.2 -> 0.44 A | 20 us | 19.4 us | ss_cold, 125 C | extracted core | step |
-| gain spread, 3 sigma of 30 samples | 1.4 % | 1.466 %, not met | tt | extracted core | transfer |
-| overload recovery, 10 A -> 2.2 A | 20 us | 10.9 us | ff_hot | extracted core | overload |
-| start-up with VDD after the rail | 25 us | 56.7 us, not met | ff_hot | extracted core | modes |
-| output at zero current, after 0.2 A reversed | 50 mV | 36.0 mV | tt | extracted core | modes |
-| peak-to-peak output at zero current | 11 mV | 37.9 mV, not met | ff_hot | extracted core | modes |
+| settling, down step 2.2 -> 0.44 A | 20 us | 19.2 us | ss_cold, 125 C | extracted core | step |
+| gain spread, 3 sigma of 30 samples | 1.4 % | 1.139 % | tt | extracted core | transfer |
+| overload recovery, 10 A -> 2.2 A | 20 us | 10.7 us | ff_hot | extracted core | overload |
+| start-up with VDD after the rail | 25 us | 55.1 us, not met | ff_hot | extracted core | modes |
+| output at zero current, after 0.2 A reversed | 50 mV | 35.5 mV | tt | extracted core | modes |
+| peak-to-peak output at zero current | 11 mV | 38.1 mV, not met | ff_hot | extracted core | modes |
 | R_L/R_K against 10 | +-0.1 % | -0.002 % | ss_cold | extracted | rarray_dc |
 | R_L/R_K sigma of 30 samples | 0.2 % | 0.153 % | tt | extracted | rarray_dc |
-| the model's own gain against 0.5 V/A | +-2 % | -0.523 % | ss_cold | model, fitted from extracted core blocks | model |
+| R_L's foot, XRL10's head to the vlo pin | 2.5 Ohm | 1.10 Ohm | | drawn geometry | paths |
+| current paths that need li1 or a tap (rarray, sense_core, sense_hp) | 0 | 0, 0, 0 | | drawn geometry | paths |
+| carried path resistances against the drawing (rarray, sense_core) | 5 % | 0.29 %, 0.05 % | | drawn geometry | paths |
+| the model's own gain against 0.5 V/A | +-2 % | -0.392 % | ss_cold | model, fitted from extracted core blocks | model |
+| model against the channel, output at 1.1 A | +-1 mV | -0.033 mV | ss_cold | model and extracted core | model |
+| model against the channel, line change 4.5 -> 9 V at 1.1 A | +-1 mV | +0.0014 mV | ss_cold | model and extracted core | model |
+| model against the channel, bow over nine currents | 0.05 % FS | 0.029 % FS | ff_hot | model and extracted core | model |
 
 The stress rows are in Absolute maximum ratings. The power bench also reads 57.0 uA from VDD at
-2.2 A (tt, extracted core).
+2.2 A (tt, extracted core). The gain spread read 1.466 % on the earlier draw described above,
+and a 30-sample estimate of a sigma is itself uncertain by about 13 %, so the row is met but not
+by a wide margin. The paths rows come from `make layout`'s solver on the drawn geometry at the kit's
+typical sheet values (signoff runs of the rarray and sense configurations).
 
 ## Typical curves
 
@@ -189,6 +205,9 @@ By design, over 0.44..2.2 A the shunt drops 11..55 mV, R_K at its tt value carri
 I4 is 2.0..9.8 uA and VLOAD is 0.11..0.55 V. The absolute value of R_K drops out, and only
 R_L/R_K remains.
 
+A 53 fF capacitor holds the node between the 4:1 output unit and its cascode. On a rail ramp both
+are off while IIN rises, and without the capacitor the cascode bias lifted that node to 2.0 V.
+
 ### Replica and load array
 
 Every resistor in the array is one res_high_po unit (w = 2.85 um, l = 20.7 um, 2.5 kOhm at tt).
@@ -215,11 +234,17 @@ separate instances of one unit. C_F across R_F cancels the pole of the feedback 
 feedback factor stays 0.5 up to the crossover. MN6 is of MN3's type, so the first stage's output
 tracks its mirror over temperature and the systematic offset stays small.
 
+An output clamp, MPC, feeds the first stage's output once OUT comes within about 0.1 V of VDD. In
+overload MN6 then stays on, and at recovery the first stage's tail current no longer pushes OUT
+above VDD through the Miller capacitor. MPC leaks 0.3 to 4 mV into OUT at VDD - 0.3 V, well above
+the 1.1 V full scale.
+
 ### Bias
 
 IBIAS (1 uA) enters the NMOS diode MNB0, and NMOS copies of it feed three PMOS diodes. MPB sets
 VBP, which biases the buffer and sources 1 uA for the output mirror's cascode follower and, by design, about
-0.2 uA for the start-up feed VSU. MPCP sets VCASP for the output mirror's cascodes. VCASN must come
+0.2 uA for the start-up feed VSU. The start-up feed is two devices in series, because VSU can dip
+about 1 mV below VSS when m1 falls, and a single device would then see more than VDD. MPCP sets VCASP for the output mirror's cascodes. VCASN must come
 from the rail, because VDD at 1.62 V cannot hold an HV cascode over a 01v8 diode at -40 C. The
 third copy, behind an HV NMOS cascode whose gate is at VDD, draws the reference of an HV PMOS
 mirror from RSP. That mirror feeds a replica of one HN1 unit over 01v8 devices at about HN1's and
@@ -354,7 +379,7 @@ No run moves IBIAS away from 1 uA, so its tolerance is not characterized.
 
 OUT is characterized into 2 pF. The buffer's phase margin with that load is 65.8 deg at worst
 (buffer_ac, ff_hot, 125 C, schematic). After a step from 0.44 to 2.2 A the output is within 1 % of
-the step in 9.15 us, and after the step down within 1 % in 19.4 us (step, ss_cold, 125 C,
+the step in 9.07 us, and after the step down within 1 % in 19.2 us (step, ss_cold, 125 C,
 extracted core), so sample at least 20 us after a load change if you need full accuracy. No run
 measures the buffer's output impedance or its recovery from the charge step of a switched
 sampling capacitor. If your ADC's input is more than a fixed 2 pF, run buffer_ac and the step
@@ -364,16 +389,16 @@ bench with its input network before you rely on these figures.
 
 With no load current the loop's only balance is I1 = 0, so it rests at the threshold of the kick.
 The kick turns on, I1 rises past its threshold, the kick turns off, and the output then decays
-roughly as 1/t until the kick fires again about every 40 us. OUT at zero current reads 25.5 to
-36.0 mV, worst at tt, and moves by up to 37.9 mV peak to peak at ff_hot (modes, extracted core).
+roughly as 1/t until the kick fires again about every 40 us. OUT at zero current reads 25.0 to
+35.5 mV, worst at tt, and moves by up to 38.1 mV peak to peak at ff_hot (modes, extracted core).
 A reversed current (RSN above RSP) puts the loop in the same state. Read currents below 0.44 A as
 outside the specified range.
 
 With VDD and IBIAS present before the rail ramps from 0 to 9 V in 1 us, the output settles within
-1 % FS in 12.1 to 21.5 us over the corners and both temperatures, worst at ss_cold and 125 C
+1 % FS in 12.0 to 21.4 us over the corners and both temperatures, worst at ss_cold and 125 C
 (ramp, extracted core). With the rail first and VDD and IBIAS arriving about 20 us later, the
 modes bench times two start-ups, VDD arriving at zero current and the step to 0.44 A after 0.2 A
-reversed. The worse of the two takes 28.7 to 56.7 us over the corners, worst at ff_hot after the
+reversed. The worse of the two takes 26.9 to 55.1 us over the corners, worst at ff_hot after the
 reversed current (modes, extracted core). Bring up VDD and IBIAS with or before the rail if you
 need the 25 us start-up. In either order every 01v8 device stays within 1.98 V.
 
@@ -381,17 +406,13 @@ need the 25 us start-up. In either order every 01v8 device stays within 1.98 V.
 
 These items stand open in signoff/pending, and no release is cut while one does.
 
-- Start-up with VDD after the rail takes 56.7 us against 25 us (ff_hot, modes, extracted core).
+- Start-up with VDD after the rail takes 55.1 us against 25 us (ff_hot, modes, extracted core).
   After a reversed current the loop's drive on D3 is about 25 nA on about 6 pF. Three attempts
   (kick 5:1, floor sinks under I2 and I3, kick 4:1) are recorded in Design failures. A bias that
   speeds the loop either raises the zero-current output one to one or needs a cancelling current
   whose mismatch tilts the gain.
-- The peak-to-peak output at zero current is 37.9 mV against 11 mV (ff_hot, modes, extracted
+- The peak-to-peak output at zero current is 38.1 mV against 11 mV (ff_hot, modes, extracted
   core), from the same mechanism and with the same three attempts.
-- The gain spread is 1.466 % at 3 sigma against the project's 1.4 % (30 samples at tt, transfer,
-  extracted core). The same seeds read 1.11 % with the sense_core schematic (signoff run).
-  Dropping the floor sinks and enlarging the output mirror's cascodes helped. Larger PMOS units
-  in the output mirror slowed settling past its limit and were reverted.
 - The planted fault that moves HP3's source to Va in the sense_core schematic is a listed miss in
   `signoff run signoff/railsense.toml`. The channel simulates the drawn stage's extraction, so a
   slip in the schematic never reaches it. LVS catches it in `signoff run signoff/sense.toml`.
@@ -402,7 +423,7 @@ These items stand open in signoff/pending, and no release is cut while one does.
   layers as obstructions that remove the devices under them from the extraction. The metal fill
   blocks (met1 to met4) cover the offset pair, the mirror row, the cascode pair, HP1/HP4 and the
   array. Ask for diffusion and poly fill to be kept off these areas when the chip is filled.
-- The offset stretch row (2 mV) is missed at 2.75 mV. It gates nothing, and a chopped sense stage
+- The offset stretch row (2 mV) is missed at 2.50 mV. It gates nothing, and a chopped sense stage
   would be needed.
 
 The output mirror, bias and buffer are not drawn, so every channel figure uses their schematics.
@@ -439,41 +460,47 @@ The model computes its output as
 
 ```
 vsh    = V(rsp) - V(rsn)
-target = gain (vsh + vos) + kline (V(rsp) - vrail0)
+target = gain (vsh + vos) + bow (vsh - vshref)^2 + kline (V(rsp) - vrail0)
 tau_k  = (vshref / vsh)^n_k / (2 pi f_k)           k = sense, mirror  (vsh held above vshref/10)
 tau_b  = 1 / (2 pi fbuffer)
 out    = target through the three lags, limited to vomin .. V(vdd) - vhead
 ```
 
 and draws `irsp0 + grsp vsh` from RSP, `irsn0 + grsn vsh` from RSN and `idd0 + gdd vsh` from VDD.
+vshref is the shunt voltage at 1.1 A (27.5 mV), so gain is the slope there and bow the curvature.
 Every parameter is fitted by the model bench from block runs at the corner in question, so a
 model card belongs to one corner. The bench (model/bench.py, a command bench of
 signoff/railsense.toml) runs three short transients. The first holds the sense stage with the
 array and the bias block, with the output mirror's input as its load, and steps the load current
-through 0.44, 1.1 and 2.2 A (each with a 10 % step) and the rail to 4.5 and 9 V. The second
+through six levels from 0.44 to 2.2 A (with 10 % steps) and the rail to 4.5 and 9 V. The second
 feeds I4 into the output mirror with R_L and the buffer as its load. The third drives the buffer
-with 2 pF through R_L's 25 kOhm and adds an AC run. model/fit.py reduces them as follows.
+with 2 pF through R_L's 25 kOhm and adds an AC run. model/fit.py fits each block's transfer as a
+parabola, composes the three, and reduces the steps as follows.
 
 | parameter | meaning | from | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain x 25 mOhm | gain, V/A | sense I4 slope x mirror VLOAD/I4 x buffer gain | 0.49984 | 0.49739 | 0.49977 |
-| vos | offset at the shunt, mV | the three intercepts, referred to the shunt | 0.029 | 0.122 | 0.004 |
-| kline | output per rail volt, mV/V | sense I4 at 4.5 and 9 V | 0.255 | 0.230 | 0.287 |
-| fsense, nsense | sense loop pole at 1.1 A, kHz, and its exponent | the 10 % steps of I4 | 82.3, 0.95 | 103.6, 0.97 | 222.7, 1.16 |
-| fmirror, nmirror | output mirror pole, kHz, and its exponent | the 10 % steps of VLOAD | 297, 0.13 | 385, 0.11 | 224, 0.19 |
-| fbuffer | buffer closed-loop pole, kHz | -3 dB point of the AC run | 895 | 885 | 915 |
+| gain x 25 mOhm | slope at 1.1 A, V/A | the three blocks' slopes at 1.1 A | 0.49977 | 0.49804 | 0.49965 |
+| vos | offset at the shunt, mV | the three blocks' values at 1.1 A, referred to the shunt | 0.030 | 0.106 | 0.002 |
+| bow | departure from the line at 1.32 A, mV at OUT | the three blocks' curvatures | -0.169 | +0.664 | -0.441 |
+| kline | output per rail volt, mV/V | sense I4 at 4.5 and 9 V | 0.254 | 0.230 | 0.287 |
+| fsense, nsense | sense loop pole at 1.1 A, kHz, and its exponent | the 10 % steps of I4 | 83.0, 0.95 | 104.4, 0.97 | 224.2, 1.16 |
+| fmirror, nmirror | output mirror pole, kHz, and its exponent | the 10 % steps of VLOAD | 298.5, 0.13 | 382.3, 0.10 | 225.1, 0.19 |
+| fbuffer | buffer closed-loop pole, kHz | -3 dB point of the AC run | 896 | 885 | 916 |
 
 The tt, ss_cold and ff_hot values are from one `signoff run signoff/railsense.toml`, sense stage
 and array extracted. In the same run the bench simulates the transistor channel and the model
-side by side at 1.0, 1.1 and 1.2 A. The model's slope at 1.1 A is within -0.010 % (tt),
--0.116 % (ss_cold) and -0.069 % (ff_hot) of the channel's (row model_gain, limit 0.5 %), and its
-output at 1.1 A is within 0.5 mV of the channel's. The planted fault mirror_mpi_wide (the output
-mirror's PMOS input unit drawn w=13 instead of 12) moves the fitted gain to -6.3..-7.0 % and is
-caught by model_own_gain, which shows that the parameters come from the circuit.
+side by side on the transfer bench's nine currents, at 1.0, 1.1 and 1.2 A, and with the rail
+stepped from 4.5 to 9 V at 1.1 A. The model's slope at 1.1 A is within -0.030 % (tt), +0.011 %
+(ss_cold) and -0.098 % (ff_hot) of the channel's (row model_gain, limit 0.5 %), its output at
+1.1 A within 0.033 mV (model_out, 1 mV), its line change within 0.0014 mV (model_line, 1 mV) and
+its departure from its own endpoint line within 0.029 % FS of the channel's (model_bow, 0.05 %
+FS). The planted fault mirror_mpi_wide (the output mirror's PMOS input unit drawn w=13 instead of
+12) moves the fitted gain far outside +-2 % and is caught by model_own_gain, which shows that the
+parameters come from the circuit.
 
 Use the model for system runs and long sweeps, not for corner cases of the circuit. It holds no
-zero-current state, start-up, kick, overload clamp, mismatch or nonlinearity. Its down step from
-2.2 to 0.44 A settles in 21.1 us at tt, slower than the channel's 19.4 us at its worst corner,
-because its loop pole follows a power law fitted on small steps. `make records` sweeps it from 0
-to 2.5 A at 200 points and over the rail at each corner and writes Model records
-(doc/model_records.md).
+zero-current state, start-up, kick, overload clamp or mismatch. Its down step from 2.2 to 0.44 A
+takes 20.9 us at tt, slower than the channel, because its loop pole follows a power law fitted on small
+steps (Model records). `make records` sweeps it from 0 to 2.5 A at 200 points and over the rail
+at each corner and writes Model records (doc/model_records.md), with the channel's nonlinearity
+and line change from the same corner's run beside the model's.
