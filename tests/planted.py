@@ -1,6 +1,8 @@
-"""Planted faults for the script tests"""
+"""Planted faults and known answers for the script tests"""
+import os
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,3 +23,24 @@ def planted_copy(script, fault, scratch):
     assert r.returncode == 0, f"{fault}.patch does not apply: {r.stdout}{r.stderr}"
     assert copy.read_text() != script.read_text()
     return copy
+
+
+def figure_problems(figures, expected, required, tolerance):
+    """What is wrong with printed figures against their known answers, and which required ones are missing"""
+    found = []
+    for name, want in expected.items():
+        if name not in figures:
+            found.append(f"{name} missing")
+        elif abs(figures[name] - want) > tolerance:
+            found.append(f"{name} = {figures[name]}, expected {want}")
+    for name in required:
+        if name not in figures and name not in expected:
+            found.append(f"{name} missing")
+    return found
+
+
+def problems_by_case(problems, script, cases, scratch):
+    """problems(script, case, scratch) of every case, run side by side: {case: [...]}"""
+    with ThreadPoolExecutor(min(6, os.cpu_count() or 1)) as pool:
+        found = pool.map(lambda case: problems(script, case, scratch), cases)
+        return dict(zip(cases, found))

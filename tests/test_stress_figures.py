@@ -1,18 +1,15 @@
 """Known answers for stress_figures.py and its planted faults"""
-import os
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from planted import planted_copy
+from planted import figure_problems, planted_copy, problems_by_case
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "stress_figures.py"
 CASES = ROOT / "tests" / "cases" / "stress"
-WORKERS = min(6, os.cpu_count() or 1)  # cases run side by side, each a subprocess
 TOL = 1e-4  # V; the script prints 4 decimals
 FIGURES = ("vgs_max_v", "vds_max_v", "lv_vgs_max_v", "lv_vds_max_v", "hv_devices", "lv_devices")
 
@@ -97,23 +94,11 @@ def problems(script, case, scratch):
         if not sep:
             return [f"stray output line {line!r}"]
         figures[name] = float(value)
-    found = []
-    for name, want in expected.items():
-        if name not in figures:
-            found.append(f"{name} missing")
-        elif abs(figures[name] - want) > TOL:
-            found.append(f"{name} = {figures[name]}, expected {want}")
-    for name in FIGURES:
-        if name not in figures:
-            found.append(f"{name} missing")
-    return found
+    return figure_problems(figures, expected, FIGURES, TOL)
 
 
 def all_problems(script, scratch):
-    """problems() of every case, run side by side: {case: [...]}."""
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = pool.map(lambda case: problems(script, case, scratch), KNOWN)
-        return dict(zip(KNOWN, found))
+    return problems_by_case(problems, script, list(KNOWN), scratch)
 
 
 @pytest.fixture(scope="module")

@@ -2,16 +2,14 @@
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from planted import planted_copy
+from planted import figure_problems, planted_copy, problems_by_case
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "transfer_figures.py"
 CASES = ROOT / "tests" / "cases" / "transfer"
-WORKERS = min(6, os.cpu_count() or 1)  # cases run side by side, each a subprocess
 TOL = 1e-5  # in the figure's own unit (%, % FS, mV, V/A); the script prints 6 decimals
 
 # Output tables built from a formula, so each figure has an exact answer. I = 0.44 ... 2.2 A,
@@ -106,23 +104,11 @@ def problems(script, case, scratch):
         if not sep:
             return [f"stray output line {line!r}"]
         figures[name] = float(value)
-    found = []
-    for name, want in expected.items():
-        if name not in figures:
-            found.append(f"{name} missing")
-        elif abs(figures[name] - want) > TOL:
-            found.append(f"{name} = {figures[name]}, expected {want}")
-    for name in ("gain_err_pct", "nonlin_pct", "offset_mv", "worst_err_pct"):
-        if name not in figures:
-            found.append(f"{name} missing")
-    return found
+    return figure_problems(figures, expected, ("gain_err_pct", "nonlin_pct", "offset_mv", "worst_err_pct"), TOL)
 
 
 def all_problems(script, scratch):
-    """problems() of every case, run side by side: {case: [...]}."""
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = pool.map(lambda case: problems(script, case, scratch), KNOWN)
-        return dict(zip(KNOWN, found))
+    return problems_by_case(problems, script, list(KNOWN), scratch)
 
 
 @pytest.fixture(scope="module")
