@@ -18,9 +18,9 @@ RLD vload vld sky130_fd_pr__res_generic_m1 w=2 l=16.65
 RLO vlo   vss sky130_fd_pr__res_generic_m1 w=2 l=16.65
 
 * rarray's own paths in series with R_L, as met1 squares
-* From the drawn geometry (layout/paths.py): vload feed and the nine links 9.23 Ohm, the foot 1.10 Ohm
-RLDI vld vlr sky130_fd_pr__res_generic_m1 w=1 l=73.8
-RLOI vlf vlo sky130_fd_pr__res_generic_m1 w=1 l=8.82
+* From the drawn geometry (layout/paths.py): vload feed and the nine links 9.16 Ohm, the foot 1.10 Ohm
+RLDI vld vlr sky130_fd_pr__res_generic_m1 w=1 l=73.28
+RLOI vlf vlo sky130_fd_pr__res_generic_m1 w=1 l=8.78
 
 * Route capacitance as drawn
 Cw_vld vld vss 1.68f

@@ -12,16 +12,16 @@ Xwire rsp rk va vas vaf vafs rsn rsns iout ioc vcasn vss sense_wiring
 * RSP to R_K, wide, as 1 Ohm in series with R_K is -0.04 % of gain
 RRK  rsp rki sky130_fd_pr__res_generic_m3 w=6 l=13.25
 * rarray's own paths in series with R_K, as met1 squares
-* From the drawn geometry (layout/paths.py): rsp feed, va strap and half of each branch link, 0.939 Ohm
-RRKI rki rk  sky130_fd_pr__res_generic_m1 w=1 l=7.51
+* From the drawn geometry (layout/paths.py): rsp feed, va strap and half of each branch link, 0.935 Ohm
+RRKI rki rk  sky130_fd_pr__res_generic_m1 w=1 l=7.48
 * Kelvin pair, drawn alike so that their I2 = I3 drops cancel
 * The va line's via2 stack at the array and its longer run inside sense_core leave it 1.9 Ohm above the
 * rsn line, a -0.009 % gain term at most.
 RVAS va  vasr  sky130_fd_pr__res_generic_m3 w=1 l=105.07
 RRSN rsn rsnsr sky130_fd_pr__res_generic_m3 w=1 l=80.88
 * Their runs inside sense_core to HP2's and HP3's sources, as met1 squares (layout/paths.py)
-RVASI vasr  vas  sky130_fd_pr__res_generic_m1 w=1 l=23.28
-RRSNI rsnsr rsns sky130_fd_pr__res_generic_m1 w=1 l=16.86
+RVASI vasr  vas  sky130_fd_pr__res_generic_m1 w=1 l=23.11
+RRSNI rsnsr rsns sky130_fd_pr__res_generic_m1 w=1 l=16.70
 * Va force line to HP1/HP4
 RVAF vaf vafs sky130_fd_pr__res_generic_m2 w=3 l=138.48
 * IOUT to the floor plan's edge

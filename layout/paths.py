@@ -194,14 +194,20 @@ class Grid:
                 both = (a >= 0) & (b >= 0)
                 link(a[both], b[both], g)
 
-        # Join conductors through each cut at its centre
+        # Join conductors through each cut, its conductance shared by the cells it covers
         for layer, pairs in CUTS.items():
             for box in self.boxes(layer):
-                i, j = self.cell_of(box.center().x, box.center().y)
+                i0, i1 = self.span(box.left, box.right, self.x0)
+                j0, j1 = self.span(box.bottom, box.top, self.y0)
+                if i1 <= i0 or j1 <= j0:
+                    i0, j0 = self.cell_of(box.center().x, box.center().y)
+                    i1, j1 = i0 + 1, j0 + 1
                 for lower, upper, ohms in pairs:
-                    a, b = self.index[lower][i, j], self.index[upper][i, j]
-                    if a >= 0 and b >= 0:
-                        link(np.array([a]), np.array([b]), 1.0 / ohms)
+                    a = self.index[lower][i0:i1, j0:j1].ravel()
+                    b = self.index[upper][i0:i1, j0:j1].ravel()
+                    both = (a >= 0) & (b >= 0)
+                    if both.any():
+                        link(a[both], b[both], 1.0 / ohms / both.sum())
         rows = np.concatenate([np.atleast_1d(r) for r in rows])
         cols = np.concatenate([np.atleast_1d(c) for c in cols])
         values = np.concatenate([np.atleast_1d(v) for v in values])
@@ -273,6 +279,8 @@ def leaf_paths(name):
     print(f"  {'path':18s} {'from':24s} {'to':24s} {'Ohm':>9s} {'metal only':>10s}  share of the resistor it feeds")
     for path, start, end, fed, value, group in PATHS[name]:
         ohms = grid.resistance(grid.terminal(terminals, start), grid.terminal(terminals, end))
+        if not np.isfinite(ohms):
+            fail(f"{name}: path {path} is open between {start} and {end}")
         on_metal = metal.resistance(metal.terminal(terminals, start), metal.terminal(terminals, end))
         share = f"{100 * ohms / value:8.4f} % of {fed}" if value else "feeds no resistor"
         # A path that needs li1 or a tap to reach its end is one the extraction cannot see
@@ -284,19 +292,23 @@ def leaf_paths(name):
             groups[group] = groups.get(group, 0.0) + ohms
 
     # Compare each carried group with its instance in the level above
-    worst = 0.0
-    totals = {}
+    totals, netlists = {}, {}
     for group, ohms in groups.items():
         netlist, instance, weight = CARRIED[name][group]
         totals[instance] = totals.get(instance, 0.0) + weight * ohms
+        netlists[instance] = netlist
+    carried = {instance: carried_value(netlists[instance], instance) for instance in totals}
     for instance, ohms in totals.items():
-        netlist = next(n for n, i, _ in CARRIED.get(name, {}).values() if i == instance)
-        carried = carried_value(netlist, instance)
-        error = 100 * (carried / ohms - 1) if np.isfinite(ohms) else float("inf")
-        worst = max(worst, abs(error))
-        print(f"  carried: {instance} in {netlist} {carried:.3f} Ohm against {ohms:.3f} Ohm drawn ({error:+.2f} %)")
-    figures["carried_err_pct"] = worst
+        error = 100 * (carried[instance] / ohms - 1)
+        print(f"  carried: {instance} in {netlists[instance]} {carried[instance]:.3f} Ohm against {ohms:.3f} Ohm "
+              f"drawn ({error:+.2f} %)")
+    figures["carried_err_pct"] = worst_error(totals, carried)
     return figures
+
+
+def worst_error(drawn, carried):
+    """largest |carried / drawn - 1| in %, over the instances of a leaf; 0 where nothing is carried"""
+    return max((100 * abs(carried[name] / ohms - 1) for name, ohms in drawn.items()), default=0.0)
 
 
 def extracted_ports(names):

@@ -62,7 +62,7 @@ Project rows (not locked):
 | R_L / R_K budget, its sigma over 30 samples | 0.1 %, 0.2 % | -0.002 %, 0.153 % | rarray_dc | extracted |
 | R_L's foot, drawn path (foot_ohm) | 2.5 Ohm | 1.10 Ohm | paths | drawn geometry |
 | current paths that need li1 or a tap, rarray / sense_core / sense_hp | 0 | 0 / 0 / 0 | paths | drawn geometry |
-| path resistances carried one level up against the drawing | 5 % | 0.29 % (rarray) | paths | drawn geometry |
+| path resistances carried one level up against the drawing | 5 % | 0.08 % (rarray) | paths | drawn geometry |
 | the model's own gain against 0.5 V/A (model_own_gain) | +-2 % | -0.392 % (ss_cold) | model | model, fitted from extracted core blocks |
 | model against the channel, output at 1.1 A (model_out) | +-1 mV | -0.033 mV (ss_cold) | model | model and extracted core |
 | model against the channel, line change 4.5 -> 9 V (model_line) | +-1 mV | +0.0014 mV (ss_cold) | model | model and extracted core |

@@ -127,7 +127,7 @@ The project's own rows:
 | R_L/R_K sigma of 30 samples | 0.2 % | 0.153 % | tt | extracted | rarray_dc |
 | R_L's foot, XRL10's head to the vlo pin | 2.5 Ohm | 1.10 Ohm | | drawn geometry | paths |
 | current paths that need li1 or a tap (rarray, sense_core, sense_hp) | 0 | 0, 0, 0 | | drawn geometry | paths |
-| carried path resistances against the drawing (rarray, sense_core) | 5 % | 0.29 %, 0.05 % | | drawn geometry | paths |
+| carried path resistances against the drawing (rarray, sense_core) | 5 % | 0.08 %, 0.04 % | | drawn geometry | paths |
 | the model's own gain against 0.5 V/A | +-2 % | -0.392 % | ss_cold | model, fitted from extracted core blocks | model |
 | model against the channel, output at 1.1 A | +-1 mV | -0.033 mV | ss_cold | model and extracted core | model |
 | model against the channel, line change 4.5 -> 9 V at 1.1 A | +-1 mV | +0.0014 mV | ss_cold | model and extracted core | model |
@@ -416,7 +416,7 @@ These items stand open in signoff/pending, and no release is cut while one does.
 - The planted fault that moves HP3's source to Va in the sense_core schematic is a listed miss in
   `signoff run signoff/railsense.toml`. The channel simulates the drawn stage's extraction, so a
   slip in the schematic never reaches it. LVS catches it in `signoff run signoff/sense.toml`.
-- The planted layout fault that draws R_L's foot on li1 (about 74 Ohm, +0.3 % of gain) is a listed
+- The planted layout fault that draws R_L's foot on li1 (about 73 Ohm, +0.3 % of gain) is a listed
   miss in `signoff run signoff/railsense.toml`, because the extraction holds no resistance. The
   drawn path's resistance catches it in `signoff run signoff/rarray.toml` (foot_ohm).
 - The diffusion and poly fill blocks are not drawn. Magic's sky130 tech reads those waffle-drop

@@ -246,7 +246,7 @@ inside each leaf, solved on a 50 nm grid of the drawn tap, li1 and metal with th
 contact values, beside its resistance on metal alone. The foot is 1.10 Ohm on metal (0.0044 % of R_L),
 and no path in rarray, sense_core or sense_hp needs li1 or a tap. The rows foot_ohm and
 rarray_off_metal in signoff/rarray.toml hold it, and the planted fault foot_on_li1 (the stub drawn on
-li1, 73.7 Ohm) is caught there, while the channel's rows cannot see it (a listed miss).
+li1, 72.9 Ohm) is caught there, while the channel's rows cannot see it (a listed miss).
 
 ### The clamp's Va riser ran over one unit of the offset pair (sense_core layout)
 The metal3 riser from the clamp's ring to the va bus ran over the right 0.6 um of XHP2b's channel for
