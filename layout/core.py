@@ -315,7 +315,7 @@ def metal1_resistor(leaf, x0, y0, x1, y1, vertical=True):
     return width, length
 
 
-def tap_ring(leaf, x0, y0, x1, y1, width, kind, metal_sides="lrbt"):
+def tap_ring(leaf, x0, y0, x1, y1, width, kind):
     """substrate (kind p) or n-well (kind n) tap ring with outer edge x0..x1, y0..y1"""
     implant = PPLUS if kind == "p" else NPLUS
     inner = (x0 + width, y0 + width, x1 - width, y1 - width)
@@ -325,11 +325,10 @@ def tap_ring(leaf, x0, y0, x1, y1, width, kind, metal_sides="lrbt"):
         "b": (x0, y0, x1, inner[1]),
         "t": (x0, inner[3], x1, y1),
     }
-    for name, side in sides.items():
+    for side in sides.values():
         leaf.box(TAP, *side)
         leaf.box(LOCAL, *side)
-        if name in metal_sides:
-            leaf.box(METAL1, *side)
+        leaf.box(METAL1, *side)
 
     # Contact the sides between the corners
     margin = (width - 0.17) / 2
@@ -337,8 +336,7 @@ def tap_ring(leaf, x0, y0, x1, y1, width, kind, metal_sides="lrbt"):
     leaf.cuts(LICON, inner[2] + margin, y0 + width + 0.1, x1 - margin, y1 - width - 0.1, LICON_CUT)
     leaf.cuts(LICON, x0 + 0.1, y0 + margin, x1 - 0.1, inner[1] - margin, LICON_CUT)
     leaf.cuts(LICON, x0 + 0.1, inner[3] + margin, x1 - 0.1, y1 - margin, LICON_CUT)
-    for name in metal_sides:
-        side = sides[name]
+    for name, side in sides.items():
         if name in "lr":
             leaf.cuts(MCON, side[0] + margin, y0 + 0.1, side[2] - margin, y1 - 0.1, MCON_CUT)
         else:
@@ -1017,7 +1015,7 @@ def sense_core():
             x0, x1 = (bar[0] + bar[2]) / 2 - SOURCE_RISER / 2, (bar[0] + bar[2]) / 2 + SOURCE_RISER / 2
             metal1_to_metal2(leaf, x0, bar[1], x1, bar[3])
             leaf.box(METAL2, x0, bar[1], x1, landing[1])
-            metal1_to_metal2(leaf, x0, *landing[:1], x1, landing[1])
+            metal1_to_metal2(leaf, x0, landing[0], x1, landing[1])
             leaf.box(METAL1, x0, landing[0], x1, bus[1])
             metal1_to_metal2(leaf, x0, bus[0], x1, bus[1])
     for name, bars in (("HP2", va_bars), ("HP3", rsn_bars)):
