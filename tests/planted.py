@@ -44,3 +44,17 @@ def problems_by_case(problems, script, cases, scratch):
     with ThreadPoolExecutor(min(6, os.cpu_count() or 1)) as pool:
         found = pool.map(lambda case: problems(script, case, scratch), cases)
         return dict(zip(cases, found))
+
+
+def printed_figures(lines, comments=False):
+    """{name: value} of 'name = value' lines, and the first line that is neither (None when all are);
+    with comments, lines starting with # are passed over"""
+    figures = {}
+    for line in lines:
+        if comments and line.startswith("#"):
+            continue
+        name, sep, value = line.partition(" = ")
+        if not sep:
+            return figures, line
+        figures[name] = float(value)
+    return figures, None

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from planted import figure_problems, planted_copy, problems_by_case
+from planted import figure_problems, planted_copy, printed_figures, problems_by_case
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "transfer_figures.py"
@@ -98,12 +98,9 @@ def problems(script, case, scratch):
         return found
     if code != 0:
         return [f"exit {code}: {err.strip()}"]
-    figures = {}
-    for line in lines:
-        name, sep, value = line.partition(" = ")
-        if not sep:
-            return [f"stray output line {line!r}"]
-        figures[name] = float(value)
+    figures, stray = printed_figures(lines)
+    if stray is not None:
+        return [f"stray output line {stray!r}"]
     return figure_problems(figures, expected, ("gain_err_pct", "nonlin_pct", "offset_mv", "worst_err_pct"), TOL)
 
 
