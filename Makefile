@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT_PY := $(or $(PYTHON_EXE),python3)
 OSDI := build/model/railsense.osdi
 
-.PHONY: deps sim test pytest signoff layout layout-plots model records plots
+.PHONY: deps sim test pytest signoff layout paths layout-plots model records plots
 
 # Install the Python packages the scripts import, where missing
 deps:
@@ -25,9 +25,13 @@ pytest: deps
 signoff: deps layout model
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
-# Drawn core in build/gds, with the resistance of every current path inside a leaf
+# Drawn core in build/gds, with the metal over each matched set
 layout: deps
 	$(LAYOUT_PY) layout/core.py
+	python3 layout/cover.py
+
+# Resistance of every current path inside a leaf, from the drawn geometry (about a minute)
+paths: layout
 	python3 layout/paths.py
 
 layout-plots: layout

@@ -12,13 +12,10 @@ Rvdd  vdd0 vdd 1
 Ibias vdd ibias 1u
 Rib   ibias 0 50meg
 Cib   ibias 0 1p
-Xcore   rsp vas rsns d3x dp1 dp4 ioc vcasn vsu 0 sense_core
+Xcore   rsp rsn iout vload 0 vcasn vsu vaw 0 d3x d3y core_open
 Vi      d3y d3x dc 0 ac 1
 Ii      0 d3x dc 0 ac 0
-Xhp     dp1 dp4 d3y vafs 0 sense_hp
-Xwire   rsp rk va vas vaf vafs rsn rsns iout ioc vcasn 0 sense_wiring
-Xrarray rk va vaf vlr vlf 0 rarray
-Xrwire  vlr vload vlf 0 rarray_wiring
+Xwells  vaw vcasn 0 core_wells
 Xmirror iout vload vcasp vcasn_lv vdd 0 outmirror
 Xbias   ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
 Xbuffer vload out vbp vdd 0 buffer

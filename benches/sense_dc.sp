@@ -1,5 +1,5 @@
 railsense sense_dc: sense stage gain
-.include ../ip/sense.spice
+.include ../ip/railsense.spice
 .include ../ip/bias.spice
 * Rail, shunt and load steps
 Vrail rail0 0 {vrail}
@@ -12,9 +12,12 @@ Ibias vdd ibias 1u
 Rib   ibias 0 50meg
 Cib   ibias 0 1p
 Xbias ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
-Xdut  rsp rk va vaf rsn iout vcasn vsu 0 sense
+* Both leaves joined as in the core, without its routes
+Xcore  rsp va rsn d3 dp1 dp4 iout vcasn vsu 0 sense_core
+Xhp    dp1 dp4 d3 vaf 0 sense_hp
+Xwells vaf vcasn 0 core_wells
 * Metered R_K and force strap
-Vmk   rk rk1 0
+Vmk   rsp rk1 0
 XRK1  rk1 ka 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
 XRK2  ka  va 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
 XRK3  rk1 kb 0 sky130_fd_pr__res_high_po w=2.85 l=20.7
@@ -30,12 +33,12 @@ XMI4  io1 io1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16
 Rbp   vbp vdd 10meg
 Rcp   vcasp vdd 10meg
 Rcn   vcasn_lv 0 10meg
-.save i(vmk) i(vmo) v(rk) v(va) v(rsp) v(rsn)
+.save i(vmk) i(vmo) v(va) v(rsp) v(rsn)
 .control
 set num_threads=1
 echo "sense_dc: transient to 150 us"
 tran 100n 150u
-let vk = v(rk) - v(va)
+let vk = v(rsp) - v(va)
 * Average the last 5 us of each level
 meas tran ik1 avg i(vmk) from=95u to=100u
 meas tran io1 avg i(vmo) from=95u to=100u

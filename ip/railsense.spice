@@ -1,28 +1,18 @@
 * Current monitor channel
-.include sense.spice
 .subckt railsense rsp rsn out ibias vdd vss
-Xsense  rsp rk va vaf rsn iout vcasn vsu vss sense
-Xrarray rk va vaf vlr vlf vss rarray
-Xrwire  vlr vload vlf vss rarray_wiring
+* R_L's foot vlo meets VSS here, at the buffer's R_G foot, at one point
+Xcore   rsp rsn iout vload vss vcasn vsu vaw vss core
+Xwells  vaw vcasn vss core_wells
 Xmirror iout vload vcasp vcasn_lv vdd vss outmirror
 Xbias   ibias rsp vcasn vsu vbp vcasp vcasn_lv vdd vss bias
 Xbuffer vload out vbp vdd vss buffer
 .ends railsense
 
-* Load array routes
-.subckt rarray_wiring vlr vload vlf vss
-
-* R_L's ends to the floor plan's edge, as drawn, each with its via1 stack as added length
-* vlo's route ends where the buffer's R_G foot meets VSS, so R_L returns at one point.
-RLD vload vld sky130_fd_pr__res_generic_m1 w=2 l=16.65
-RLO vlo   vss sky130_fd_pr__res_generic_m1 w=2 l=16.65
-
-* rarray's own paths in series with R_L, as met1 squares
-* From the drawn geometry (layout/paths.py): vload feed and the nine links 9.16 Ohm, the foot 1.10 Ohm
-RLDI vld vlr sky130_fd_pr__res_generic_m1 w=1 l=73.28
-RLOI vlf vlo sky130_fd_pr__res_generic_m1 w=1 l=8.78
-
-* Route capacitance as drawn
-Cw_vld vld vss 1.68f
-Cw_vlo vlo vss 1.68f
-.ends rarray_wiring
+* Well diodes of the drawn core
+* The kit has no n-well diode for ngspice, so its deep n-well diode stands in for HP1/HP4's n-well at
+* Va, for its leakage. Its capacitance doubles the well capacitance already in the core's extraction.
+.subckt core_wells vaw vcasn vss
+XDNW vss vaw sky130_fd_pr__model__parasitic__diode_ps2dn area=4199 perim=270
+* HN2/HN3 deep n-well, for its leakage
+XDNS vss vcasn sky130_fd_pr__model__parasitic__diode_ps2dn area=87.75 perim=39.2
+.ends core_wells

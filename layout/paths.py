@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -39,16 +38,16 @@ CUTS = {
     (70, 44): [("met3", "met4", 3.41)],
 }
 
-# Paths a leaf's signal currents take: name, from, to (terminals written by layout/core.py, several
+# Paths a leaf's signal currents take: name, from, to (terminals written by the layout script, several
 # joined by '+'), the resistor whose current the path carries and its value in Ohm (None where the
-# path feeds no resistor), and the series group the level above carries it in.
+# path feeds no resistor), and how it moves the channel's gain (GAIN_WEIGHTS).
 PATHS = {
     "rarray": [
         ("rsp feed", "pin:rsp", "XRK1.lower+XRK3.lower", "R_K", 2500.0, "rk"),
         ("ka link", "XRK1.upper", "XRK2.upper", "R_K branch", 5000.0, "rk_branch"),
         ("kb link", "XRK3.upper", "XRK4.upper", "R_K branch", 5000.0, "rk_branch"),
         ("va strap", "XRK2.lower+XRK4.lower", "va.junction", "R_K", 2500.0, "rk"),
-        ("va sense finger", "va.junction", "pin:va", None, None, None),
+        ("va sense finger", "va.junction", "pin:va", "R_K at I2", 9 * 2500.0, "vas"),
         ("force, upper", "va.junction", "RVF.upper", None, None, None),
         ("force, lower", "RVF.lower", "pin:vaf", None, None, None),
         ("vload feed", "pin:vload", "XRL1.lower", "R_L", 25000.0, "rl"),
@@ -63,7 +62,8 @@ PATHS = {
         ("nl9 link", "XRL9.upper", "XRL10.upper", "R_L", 25000.0, "rl"),
         ("foot", "XRL10.lower", "pin:vlo", "R_L", 25000.0, "foot"),
     ],
-    # The Kelvin lines carry I2 = I3 = I_RK / 9, so an Ohm on them weighs as 9 Ohm in series with R_K.
+    # The Kelvin lines carry I2 = I3 = I_RK / 9, so an Ohm on them weighs as a ninth of an Ohm in series
+    # with R_K.
     "sense_core": [
         ("va sense", "pin:va", "HP2.sources", "R_K at I2", 9 * 2500.0, "vas"),
         ("rsn sense", "pin:rsn", "HP3.sources", "R_K at I3", 9 * 2500.0, "rsns"),
@@ -84,23 +84,18 @@ PATHS = {
     ],
 }
 
-# Where the level above carries each group: the netlist, the instance, and how the group's
-# resistance adds up (a branch link counts half, as the two branches run in parallel)
-CARRIED = {
-    "rarray": {
-        "rk": ("ip/sense.spice", "RRKI", 1.0),
-        "rk_branch": ("ip/sense.spice", "RRKI", 0.5),
-        "rl": ("ip/railsense.spice", "RLDI", 1.0),
-        "foot": ("ip/railsense.spice", "RLOI", 1.0),
-    },
-    "sense_core": {
-        "vas": ("ip/sense.spice", "RVASI", 1.0),
-        "rsns": ("ip/sense.spice", "RRSNI", 1.0),
-    },
+# Gain change per Ohm of each group, as a fraction. The core's extraction holds the routes between the
+# leaves but no resistance inside a leaf, so these paths stay out of every channel run. R_K's branch links
+# count half, as the two branches run in parallel; a drop on Va's sense line lowers the gain, one on RSN's
+# raises it.
+GAIN_WEIGHTS = {
+    "rk": -1 / 2500.0,
+    "rk_branch": -0.5 / 2500.0,
+    "rl": 1 / 25000.0,
+    "foot": 1 / 25000.0,
+    "vas": -1 / (9 * 2500.0),
+    "rsns": 1 / (9 * 2500.0),
 }
-
-# Sheet resistance of the kit's metal resistor models, for reading a carried instance
-SHEETS = {"res_generic_m1": 0.125, "res_generic_m2": 0.125, "res_generic_m3": 0.047}
 
 
 def fail(message):
@@ -252,17 +247,6 @@ class Grid:
         return 1.0 / current if current > 0 else float("inf")
 
 
-def carried_value(netlist, instance):
-    """Ohm of a kit metal resistor in a netlist of the level above"""
-    text = open(os.path.join(ROOT, netlist)).read()
-    match = re.search(rf"^{instance}\s+\S+\s+\S+\s+sky130_fd_pr__(res_generic_m\d)\s+w=([\d.]+)\s+l=([\d.]+)",
-                      text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        fail(f"{netlist} carries no {instance}")
-    model, width, length = match.group(1), float(match.group(2)), float(match.group(3))
-    return SHEETS[model] * length / width
-
-
 def leaf_paths(name):
     """prints each path of a leaf; returns its figures"""
     gds = os.path.join(ROOT, "build", "gds", f"{name}.gds")
@@ -291,24 +275,20 @@ def leaf_paths(name):
         if group:
             groups[group] = groups.get(group, 0.0) + ohms
 
-    # Compare each carried group with its instance in the level above
-    totals, netlists = {}, {}
+    # Sum the gain change of the paths that no channel run holds
     for group, ohms in groups.items():
-        netlist, instance, weight = CARRIED[name][group]
-        totals[instance] = totals.get(instance, 0.0) + weight * ohms
-        netlists[instance] = netlist
-    carried = {instance: carried_value(netlists[instance], instance) for instance in totals}
-    for instance, ohms in totals.items():
-        error = 100 * (carried[instance] / ohms - 1)
-        print(f"  carried: {instance} in {netlists[instance]} {carried[instance]:.3f} Ohm against {ohms:.3f} Ohm "
-              f"drawn ({error:+.2f} %)")
-    figures["carried_err_pct"] = worst_error(totals, carried)
+        print(f"  gain: {group:9s} {ohms:8.3f} Ohm  {100 * GAIN_WEIGHTS[group] * ohms:+8.4f} %")
+    figures["paths_gain_pct"] = paths_gain_pct(groups)
+    print(f"  gain: the leaf's own paths move the gain by {figures['paths_gain_pct']:+.4f} %")
     return figures
 
 
-def worst_error(drawn, carried):
-    """largest |carried / drawn - 1| in %, over the instances of a leaf; 0 where nothing is carried"""
-    return max((100 * abs(carried[name] / ohms - 1) for name, ohms in drawn.items()), default=0.0)
+def paths_gain_pct(groups):
+    """gain change in % of a leaf's series groups, {group: Ohm}"""
+    unknown = sorted(set(groups) - set(GAIN_WEIGHTS))
+    if unknown:
+        fail(f"no gain weight for {', '.join(unknown)}")
+    return 100 * sum(GAIN_WEIGHTS[group] * ohms for group, ohms in groups.items())
 
 
 def extracted_ports(names):
@@ -346,7 +326,7 @@ def main(argv):
             print(f"foot_ohm = {figures['foot']:.4f}")
             print(f"rl_series_ohm = {series + figures['vload feed'] + figures['foot']:.4f}")
         print(f"{name}_off_metal = {figures.get('off_metal', 0)}")
-        print(f"{name}_carried_err_pct = {figures['carried_err_pct']:.3f}")
+        print(f"{name}_paths_gain_pct = {figures['paths_gain_pct']:.4f}")
 
 
 if __name__ == "__main__":

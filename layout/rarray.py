@@ -1,7 +1,7 @@
 # Load and replica array
 
 from units import (
-    Leaf, METAL1, METAL2, METAL3, RESISTOR_BODY, RESISTOR_HEAD, RESISTOR_WIDTH, fill_block,
+    Leaf, METAL1, METAL2, METAL3, POLY_RESISTOR, RESISTOR_BODY, RESISTOR_HEAD, RESISTOR_WIDTH, fill_block,
     metal1_resistor, metal1_to_metal2, metal2_to_metal3, poly_resistor,
     resistor_implants, tap_ring
 )
@@ -25,7 +25,7 @@ RARRAY_ROW = [
     ("XRK4", "va", "kb"),
     ("XRL8", "nl8", "nl7"),
     ("XRL9", "nl8", "nl9"),
-    ("XRL10", "vss", "nl9"),
+    ("XRL10", "vlo", "nl9"),
     ("XRD2", "vss", "vss"),
 ]
 RARRAY_PITCH = 4.0
@@ -165,8 +165,10 @@ def rarray():
     fill_block(leaf, "the array", *ring)
     leaf.terminal("pin:vss", METAL1, ring[0], -0.25, ring[0] + RARRAY_RING, 0.25)
 
-    # Terminals of the unit heads, for the path resistances
+    # Terminals of the unit heads, for the path resistances, and each body for the metal cover
     for name, _, _ in RARRAY_ROW:
         for side in ("lower", "upper"):
             leaf.terminal(f"{name}.{side}", METAL1, *pad(name, side))
+        x = x_of(name)
+        leaf.unit(name, POLY_RESISTOR, (x - half, -RESISTOR_BODY / 2, x + half, RESISTOR_BODY / 2), heads[name])
     return leaf

@@ -2,7 +2,7 @@
 
 from units import (
     DEEP_NWELL_RING, GATE_TO_CONTACT, HV_NWELL_OVER_TAP, HV_RING, HV_TAP_TO_DEVICE, Leaf, METAL1,
-    METAL2, METAL3, METAL4, NITRIDE_CUT, NWELL, NWELL_OVER_DEEP_NWELL, POLY_CONTACT_TO_DIFF,
+    METAL2, METAL3, METAL4, NITRIDE_CUT, NWELL, NWELL_OVER_DEEP_NWELL, POLY, POLY_CONTACT_TO_DIFF,
     POLY_OVERHANG, THICK_OXIDE, THICK_OXIDE_MARGIN, deep_nwell, fill_block,
     metal1_to_metal2, metal2_to_metal3, metal3_to_metal4, mim_cap, mos_column, stack, tap_bar,
     tap_ring
@@ -54,6 +54,12 @@ def top_strip(column):
 def strip_of(column, net, which=0):
     bars = [bar for strip_net, bar in column["strips"] if strip_net == net]
     return bars[which]
+
+
+def record_unit(leaf, name, column):
+    """a one-gate column as a device unit: its channel, strips and gate pad"""
+    own = [bar for _, bar in column["strips"]] + [pad for _, pad in column["pads"]]
+    leaf.unit(name, POLY, column["channels"][0], own)
 
 
 def isolated_pair(leaf, centres, y):
@@ -216,6 +222,7 @@ def sense_core():
     for unit, (name, drain) in zip(mirror, SENSE_CORE_MIRROR):
         if name != "dummy":
             leaf.terminal(f"{name[:4]}.drains", METAL1, *top_strip(unit))
+            record_unit(leaf, name, unit)
     for k, (unit, (name, drain)) in enumerate(zip(mirror, SENSE_CORE_MIRROR)):
         source = bottom_strip(unit)
         leaf.box(METAL1, source[0], ring_bottom + ring / 2, source[2], source[3])
@@ -274,6 +281,7 @@ def sense_core():
         offset_units.append(mos_column(leaf, x, hp_y, [drain, source], [gate], hp_w, hp_l, kind="p"))
         if name != "dummy":
             leaf.terminal(f"{name[:4]}.drains", METAL1, *bottom_strip(offset_units[-1]))
+            record_unit(leaf, name, offset_units[-1])
     hp_top = offset_units[0]["diffusion"][3]
     hp_ring = (offset_units[0]["box"][0] - HV_TAP_TO_DEVICE - HV_RING, hp_ring_bottom,
                offset_units[-1]["box"][2] + HV_TAP_TO_DEVICE + HV_RING, hp_top + HV_TAP_TO_DEVICE + HV_RING)
@@ -359,11 +367,22 @@ def sense_core():
         vertical(METAL3, lines[net], cascode["spans"][net][1], y)
         metal2_to_metal3(leaf, *square(lines[net], y))
 
-    # Bring iout down to the bottom edge
-    vertical(METAL3, lines["iout"], ring_bottom, cascode["spans"]["iout"][1])
-    leaf.label(METAL3, "iout", lines["iout"], ring_bottom + ring / 2)
+    # Set the metal3 jogs just over the mirror row and along the guard ring under it. The upper jogs keep
+    # 1.2 um from the MIM caps' bottom plates (capm.2b_a) and pass under the dp1 line.
+    over_row = mn_top + 0.7
+    under_row = ring_bottom + half
 
-    # Bring vcasn from the deep n-well's ring out to the left and down to the bottom edge
+    # Bring iout down between MN2 and MN3, clear of both channels, and back to its pin under the row
+    iout_x = lines["iout"]
+    between = (centre(count // 2 - 1) + centre(count // 2)) / 2
+    vertical(METAL3, iout_x, over_row - half, cascode["spans"]["iout"][1])
+    horizontal(METAL3, over_row, between - half, iout_x + half)
+    vertical(METAL3, between, ring_bottom, over_row + half)
+    horizontal(METAL3, under_row, between - half, iout_x + half)
+    leaf.label(METAL3, "iout", iout_x, ring_bottom + ring / 2)
+
+    # Bring vcasn from the deep n-well's ring out to the left and down to just over the mirror row, then
+    # around the row's left end and back along the ring to its pin, so that it crosses no unit's channel
     outer = cascode["outer"]
     ring_x = outer[0] + (DEEP_NWELL_RING - HV_RING) / 2
     vcasn_y = (outer[1] + outer[3]) / 2
@@ -371,7 +390,11 @@ def sense_core():
     metal1_to_metal2(leaf, ring_x, vcasn_y - half, ring_x + HV_RING, vcasn_y + half)
     horizontal(METAL2, vcasn_y, vcasn_x - half, ring_x + HV_RING)
     metal2_to_metal3(leaf, *square(vcasn_x, vcasn_y))
-    vertical(METAL3, vcasn_x, ring_bottom, vcasn_y)
+    vcasn_around = mirror[0]["box"][0] - 1.5
+    vertical(METAL3, vcasn_x, over_row - half, vcasn_y)
+    horizontal(METAL3, over_row, vcasn_around - half, vcasn_x + half)
+    vertical(METAL3, vcasn_around, ring_bottom, over_row + half)
+    horizontal(METAL3, under_row, vcasn_around - half, vcasn_x + half)
     leaf.label(METAL3, "vcasn", vcasn_x, ring_bottom + ring / 2)
 
     # Place the start-up devices, MK1 facing MK0 so that their gates meet

@@ -2,7 +2,7 @@
 
 from units import (
     HV_NWELL_OVER_TAP, HV_RING, HV_TAP_TO_DEVICE, HV_TAP_TO_TAP, LICON, LICON_CUT, LOCAL, Leaf,
-    MCON, MCON_CUT, METAL1, METAL2, METAL3, NPLUS, NWELL, POLY_OVERHANG, TAP, THICK_OXIDE,
+    MCON, MCON_CUT, METAL1, METAL2, METAL3, NPLUS, NWELL, POLY, POLY_OVERHANG, TAP, THICK_OXIDE,
     THICK_OXIDE_MARGIN, fill_block, metal1_to_metal2, metal2_to_metal3, mos_row, tap_ring
 )
 
@@ -29,6 +29,16 @@ def sense_hp():
         for centre, net in row["strips"]:
             leaf.terminal(f"HP.{net}", METAL1, centre - 0.2, y + 0.02, centre + 0.2, y + width - 0.02)
     right = lower["diffusion"][2]
+
+    # Name each gate for the device whose drain is beside it, a to d from the lower row up
+    counts = {"dp1": 0, "dp4": 0}
+    for row in (lower, upper):
+        nets = [net for _, net in row["strips"]]
+        for k, channel in enumerate(row["channels"]):
+            drain = "dp1" if "dp1" in nets[k:k + 2] else "dp4"
+            name = f"XHP{drain[2]}{'abcd'[counts[drain]]}"
+            counts[drain] += 1
+            leaf.unit(name, POLY, channel, [row["bars"][k], row["bars"][k + 1], row["gate_bus"]])
 
     # n-tap ring at va around both rows
     # The d3 line keeps 0.28 um from the 4 um source and drain buses (wide metal2 spacing).

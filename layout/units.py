@@ -26,6 +26,8 @@ LOCAL = (67, 20)
 MCON = (67, 44)
 METAL1 = (68, 20)
 METAL1_RESISTOR = (68, 13)
+METAL2_RESISTOR = (69, 13)
+METAL3_RESISTOR = (70, 13)
 VIA1 = (68, 44)
 METAL2 = (69, 20)
 VIA2 = (69, 44)
@@ -108,6 +110,13 @@ class Leaf:
         if entry["layer"] != list(layer):
             raise ValueError(f"{self.name}: terminal {name} on two layers")
         entry["boxes"].append([x0, y0, x1, y1])
+
+    def unit(self, name, layer, box, own):
+        """a device unit's gate (poly) or body (poly resistor) box, and the metal1 of its own strips, heads
+        and gate contact, for the metal cover"""
+        self.terminal(f"unit:{name}", layer, *(nm(value) / 1000 for value in box))
+        for metal in own:
+            self.terminal(f"unit:{name}.own", METAL1, *metal)
 
     def label(self, layer, text, x, y):
         self.shapes(LABELS[layer]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
@@ -258,11 +267,11 @@ def mos_row(leaf, x, y, nets, width, length, kind="p", thick=True, gate_side="to
     implants(leaf, kind, thick, x, y, x + total, y + width)
 
     # Contact each strip on a column of licons up to metal1
-    strips = []
+    strips, bars = [], []
     for centre, net in zip(centres, nets):
         leaf.cuts(LICON, centre - 0.085, y + 0.1, centre + 0.085, y + width - 0.1, LICON_CUT)
         leaf.box(LOCAL, centre - 0.085, y + 0.02, centre + 0.085, y + width - 0.02)
-        leaf.box(METAL1, centre - 0.2, y + 0.02, centre + 0.2, y + width - 0.02)
+        bars.append(leaf.box(METAL1, centre - 0.2, y + 0.02, centre + 0.2, y + width - 0.02))
         leaf.cuts(MCON, centre - 0.085, y + 0.1, centre + 0.085, y + width - 0.1, MCON_CUT)
         strips.append((centre, net))
 
@@ -280,7 +289,9 @@ def mos_row(leaf, x, y, nets, width, length, kind="p", thick=True, gate_side="to
     print(f"  {leaf.name}: {'HV ' if thick else ''}{kind}fet row w={width} l={length} x {gates} at ({x:.2f}, {y:.2f})")
     return {
         "strips": strips,
+        "bars": bars,
         "gates": gate_boxes,
+        "channels": [(left, y, right, y + width) for left, right in gate_boxes],
         "gate_bus": bus,
         "box": (x, min(poly_low, y), x + total, max(poly_high, y + width)),
         "diffusion": (x, y, x + total, y + width),
@@ -395,10 +406,12 @@ def mos_column(leaf, x, y, nets, gates, width, length, kind="n", thick=True, pad
     sides = [pad_side] * count if isinstance(pad_side, str) else list(pad_side)
     spans = []
     left, right = x, x + width
+    channels = []
     for net, side, bottom in zip(gates, sides, gate_starts):
         contact_low, contact_high, poly_low, poly_high = gate_contact(x, x + width, side == "right")
         left, right = min(left, poly_low), max(right, poly_high)
         leaf.box(POLY, poly_low, bottom, poly_high, bottom + length)
+        channels.append((x, bottom, x + width, bottom + length))
         leaf.cuts(LICON, contact_low, bottom + 0.1, contact_high, bottom + length - 0.1, LICON_CUT)
         leaf.box(NITRIDE_CUT, contact_low - 0.1, bottom, contact_high + 0.1, bottom + length)
         leaf.box(LOCAL, contact_low, bottom + 0.02, contact_high, bottom + length - 0.02)
@@ -415,6 +428,7 @@ def mos_column(leaf, x, y, nets, gates, width, length, kind="n", thick=True, pad
     return {
         "strips": strips,
         "pads": pads,
+        "channels": channels,
         "box": (left, y, right, y + total),
         "diffusion": (x, y, x + width, y + total),
     }

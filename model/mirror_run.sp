@@ -21,8 +21,9 @@ Vrail rail 0 {vrail}
 * Mirror, metered on its supply, into R_L and the buffer
 Vmd vdd vdd_m 0
 Xmirror iin vload vcasp vcasn_lv vdd_m 0 outmirror
-Xrarray rail ra ra vlr vlf 0 rarray
-Xrwire  vlr vload vlf 0 rarray_wiring
+* R_L as drawn in the core; its sense stage idles at zero current on the rail
+Xcore  rail rail 0 vload 0 vcasn vsu vaw 0 core
+Xwells vaw vcasn 0 core_wells
 Xbuffer vload out vbp vdd 0 buffer
 Cout out 0 2p
 

@@ -21,9 +21,9 @@ Rib   ibias 0 50meg
 Cib   ibias 0 1p
 Xbias ibias rsp_ip vcasn vsu vbp vcasp vcasn_lv vdd 0 bias
 
-* Sense stage and array
-Xsense  rsp_ip rk va vaf rsn_ip iout vcasn vsu 0 sense
-Xrarray rk va vaf vload 0 0 rarray
+* Sense stage and array, the drawn core
+Xcore  rsp_ip rsn_ip iout vload 0 vcasn vsu vaw 0 core
+Xwells vaw vcasn 0 core_wells
 
 * Output mirror as the load on IOUT, its output held at mid-scale
 Vmi iout iin 0

@@ -111,21 +111,23 @@ def test_shape_that_is_not_a_box_fails(tmp_path):
         paths.Grid(gds)
 
 
-@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
-def test_worst_carried_error_in_either_order(order):
-    print(f"carried errors, {order[0]} first")
-    errors = {"low": (10.0, 10.1), "high": (2.0, 1.8)}
-    drawn = {name: errors[name][0] for name in order}
-    carried = {name: errors[name][1] for name in order}
-    assert paths.worst_error(drawn, carried) == pytest.approx(10.0)
+def test_paths_gain_known_answer():
+    print("25 Ohm in series with R_L, 2.5 Ohm with R_K")
+    assert paths.paths_gain_pct({"rl": 25.0}) == pytest.approx(0.1)
+    assert paths.paths_gain_pct({"rk": 2.5}) == pytest.approx(-0.1)
+    assert paths.paths_gain_pct({"rk_branch": 2.5}) == pytest.approx(-0.05)
 
 
-def test_carried_value_reads_the_kit_resistor():
-    print("RRKI as the level above carries it")
-    ohms = paths.carried_value("ip/sense.spice", "RRKI")
-    line = next(l for l in (ROOT / "ip" / "sense.spice").read_text().splitlines() if l.startswith("RRKI"))
-    width = float(line.split("w=")[1].split()[0])
-    length = float(line.split("l=")[1].split()[0])
-    assert ohms == pytest.approx(0.125 * length / width)
+@pytest.mark.parametrize("order", [("vas", "rsns"), ("rsns", "vas")])
+def test_kelvin_lines_cancel_in_either_order(order):
+    print(f"equal Kelvin lines, {order[0]} first")
+    assert paths.paths_gain_pct({name: 9.0 for name in order}) == pytest.approx(0.0, abs=1e-12)
+    unequal = {order[0]: 9.0, order[1]: 0.0}
+    sign = -1 if order[0] == "vas" else 1
+    assert paths.paths_gain_pct(unequal) == pytest.approx(sign * 0.04)
+
+
+def test_paths_gain_unknown_group_fails():
+    print("a group with no gain weight")
     with pytest.raises(SystemExit):
-        paths.carried_value("ip/sense.spice", "RNOTHERE")
+        paths.paths_gain_pct({"rl": 1.0, "nowhere": 1.0})

@@ -128,6 +128,7 @@ The project's own rows:
 | R_L's foot, XRL10's head to the vlo pin | 2.5 Ohm | 1.10 Ohm | | drawn geometry | paths |
 | current paths that need li1 or a tap (rarray, sense_core, sense_hp) | 0 | 0, 0, 0 | | drawn geometry | paths |
 | carried path resistances against the drawing (rarray, sense_core) | 5 % | 0.08 %, 0.04 % | | drawn geometry | paths |
+| gate or body share under metal, largest difference in a set (HP2/HP3, MN1:MN2:MN3, HP1/HP4, R_K/R_L) | 1 % | 0.18 %, 0.13 %, 0.63 %, 0.15 % | | drawn geometry | cover |
 | the model's own gain against 0.5 V/A | +-2 % | -0.392 % | ss_cold | model, fitted from extracted core blocks | model |
 | model against the channel, output at 1.1 A | +-1 mV | -0.033 mV | ss_cold | model and extracted core | model |
 | model against the channel, line change 4.5 -> 9 V at 1.1 A | +-1 mV | +0.0014 mV | ss_cold | model and extracted core | model |
@@ -137,7 +138,9 @@ The stress rows are in Absolute maximum ratings. The power bench also reads 57.0
 2.2 A (tt, extracted core). The gain spread read 1.466 % on the earlier draw described above,
 and a 30-sample estimate of a sigma is itself uncertain by about 13 %, so the row is met but not
 by a wide margin. The paths rows come from `make layout`'s solver on the drawn geometry at the kit's
-typical sheet values (signoff runs of the rarray and sense configurations).
+typical sheet values (signoff runs of the rarray and sense configurations). The cover row counts the
+metal over each matched unit's gate or body other than its own strips, heads and gate contact; HP1/HP4's
+0.63 % comes from the metal3 lines to their pins, which cross one unit of each and 1 um more of HP1's.
 
 ## Typical curves
 

@@ -320,3 +320,49 @@ the gain spread read 1.139 % at 3 sigma (was 1.466 %, over the project's 1.4 %) 
 device order, so every device after the new ones drew new values. No change aimed at the spread,
 and a 30-sample sigma is uncertain by about 13 % at one sigma, so the row is met on this draw with
 little margin; its pending entry was removed because signoff holds a met row from then on.
+
+### R_L shorted to VSS in the drawn floor plan (core.gds, connectivity read; signoff extract, core)
+The via1 stacks that took vload and vlo up to metal2 started 0.4 um inside the array's edge, over the
+metal1 that the array's substrate ring gained on every side. vload, vlo and vss were one metal1 net and
+R_L was bypassed by about 11..13 Ohm, so silicon would read about 0.6 mV at 2.2 A. Every run passed,
+because signoff extracted the three leaves alone and the routes between them were typed into the
+netlists one level up: nothing read core.gds. Fix: R_L's ends cross the ring on metal2 and their stacks
+sit 0.2 um clear of the ring's metal1; the floor plan is a cell of its own (signoff/core.toml) with DRC,
+LVS and core_gain, and the channel simulates its extraction. The slip is kept as the planted fault
+rl_stacks_over_ring, which LVS in the core's run and function_tt in the channel's run catch.
+
+### The first mend shorted vlo to Va (signoff extract, core)
+Moving the stacks 0.5 um above the ring put their 1 um of metal2 over the Va force line, which runs on
+metal2 1.1 um above the array's edge, and LVS read the ports vlo and vaw as shorted. Fix: stacks 0.6 um
+tall, 0.2 um above the ring's metal1 and 0.33 um below the force line.
+
+### Resistance extraction of the core crashed Magic (signoff extract, core, parasitics = "rc")
+Magic's extresist ended in a segmentation fault (exit -11) on core, as it had on rarray alone, while it
+ran on sense_core and sense_hp alone. The same crash came with the array's metal1 resistor marker and
+the fill-blocking layers removed from the flattened GDS (scratch Magic runs with signoff's script), so it
+is the poly resistor array itself. Fix: the core is extracted with capacitance only, and every route
+between the leaves that carries current (RSP to R_K, the Kelvin pair, the Va force line, R_L's ends,
+IOUT) is drawn as the kit's metal resistor (marker layers 69/13 and 70/13 over each straight run, bare
+metal at the corners), so the extraction holds each route's drawn resistance and LVS compares its
+length with ip/core.spice within 1 %. The paths inside the leaves stay out of the extraction; their gain
+effect is a row in the leaves' runs (paths_gain). A `tool:` row in signoff/pending keeps the item open.
+
+### The floor plan failed DRC once it was checked (signoff drc, core)
+The Va force line ran 2 um into sense_hp on metal2 to its via2 stack, beside sense_hp's metal2 buses
+(44 met2.2 spacing errors), and the IOUT and bias lines widened to 1 um 0.5 um inside sense_core, next to
+the MIM caps' metal3 plates (6 met3.3d errors). Fix: the force line lands on metal3 1 um outside
+sense_hp, and the lines leave sense_core at its edge at their own width.
+
+### The vcasn line ran over one mirror unit and the iout line along another's edge (sense_core layout)
+The metal3 line that takes vcasn from the deep n-well's ring down to the lower edge ran over the whole
+16 um of XMN1b's channel, 9.6 um2 or 15 % of that unit's gate, and the iout line lay 0.03 um over MN3's
+edge for its whole length (0.56 um2 with the n3 stack, against 0.08 um2 on MN2). MN1, MN2 and MN3 had
+3.75, 0.13 and 0.88 % of their gates under metal, and no check measured metal over a matched device.
+Fix: vcasn jogs on metal3 just above the mirror row, runs down beyond the row's left end and back
+along the guard ring to its pin; iout comes down midway between MN2 and MN3, 0.47 um from each
+channel, and jogs to its pin under the row. Every pin keeps its place. `make layout` now prints the
+metal over each unit of the offset pair, the mirror, HP1/HP4 and R_K/R_L other than the unit's own
+strips, heads and gate contact (layout/cover.py), and the rows offset_pair_cover, mirror_cover,
+hp_cover and rarray_cover hold each set's largest difference to 1 %: 0.18, 0.13, 0.63 and 0.15 %
+(0.18, 3.62, 0.63 and 0.15 % before). The clamp's old Va riser over XHP2b is kept as the planted
+fault clamp_riser_over_hp2, which offset_pair_cover catches at 2.68 %.
