@@ -8,9 +8,11 @@ finding with its failing case, its severity, the fix or the reason for none, the
 covers it, and its status now.
 
 Figures named "signoff run" come from one ``signoff run signoff/railsense.toml`` over tt, ss_cold
-and ff_hot, with the drawn leaves (rarray, sense_hp, sense_core) extracted and the output mirror,
-bias and buffer on their schematics; "sense run" and "rarray run" are the same for
-``signoff/sense.toml`` and ``signoff/rarray.toml``.
+and ff_hot, with the drawn core extracted (the three leaves as one cell since the fourth review,
+below; the leaves alone before it) and the output mirror, bias and buffer on their schematics;
+"core run", "sense run" and "rarray run" are the same for ``signoff/core.toml``,
+``signoff/sense.toml`` and ``signoff/rarray.toml``. Figures of earlier reviews are those of their
+time.
 
 Review of the plan
 ------------------
@@ -208,11 +210,106 @@ gain, outside the +-2 % row at the hot corners.
      - The leaf paths were already solved with every cut (mcon, via1..via3); the floor plan's route
        table now adds each route's via stacks, which the netlists carry as added length (RVAS +1.14,
        RLD and RLO +0.25, RVAF +0.24 Ohm).
-     - Closed: ``make layout`` prints both; rarray_carried and sense_core_carried in the rarray and
-       sense runs.
+     - Closed at the time by rows that have since gone with the typed resistors (DR28). The leaf
+       paths and the core's route table with its via stacks are printed by ``make paths`` and
+       ``make layout``; the stacks are no longer in a channel run (DR28).
    * - V3
      - The Kelvin lines are not drawn alike: the va line's runs are 1.9 Ohm above the rsn line's
        (its via2 stack at the array, its longer riser inside sense_core), -0.004..-0.009 % of gain.
      - None measurable
-     - No fix; the netlists carry both, and the comment beside RVAS states the difference.
-     - Closed by analysis; in the channel's gain (signoff run).
+     - No fix; the difference is stated beside the routes.
+     - Closed by analysis. Since DR28 the drawn routes are in the channel's runs and the runs inside
+       the leaves are in sense_core_paths_gain (-0.0036 %, sense run).
+
+Review of the landed floor plan, the supplies and the ADC
+---------------------------------------------------------
+
+A reviewer read the layout script, the path solver, the netlists and the signoff configurations, and
+read the drawn GDS with KLayout for connectivity and metal cover; a second reviewer read the plan's
+new sections (the floor plan as one cell, supply rejection, the ADC's sampling kick) with the tool's
+help. The supply and ADC figures came from held-out transient runs of the extracted core at tt,
+ss_cold and ff_hot. DR22, DR23, DR25, DR26 and DR27 belong to later steps and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - DR19
+     - R_L's via1 stacks sat over the array ring's metal1: vload, vlo and vss one net, R_L bypassed
+       by 11..13 Ohm, about 0.6 mV at OUT at 2.2 A, while every run passed on the leaves alone.
+     - Fails function
+     - R_L's ends cross the ring on metal2, their stacks 0.2 um clear of its metal1; the floor plan
+       is the cell ``core`` with its own DRC, LVS and core_gain, and the channel simulates its
+       extraction.
+     - Closed: core run SIGNOFF PASS, core_gain -0.033 % at tt and -0.443 % at ss_cold; function met
+       at every corner on the core extracted as one cell (signoff run). The slip is the planted fault
+       rl_stacks_over_ring, caught by LVS in the core run; in the channel it kills the output, so the
+       live check prints no figure and it stands as a listed miss.
+   * - DR20
+     - The vcasn riser ran over 15 % of one MN1 unit; the clamp riser once did the same to HP2.
+     - Eats offset budget
+     - layout/cover.py prints the metal over each matched unit's gate or body; rows hold the
+       largest difference within a set to 1 %. The vcasn riser runs outside the mirror row and the
+       iout line midway between MN2 and MN3.
+     - Closed: HP2/HP3 0.18 %, MN1:MN2:MN3 0.13 % (was 3.6 %), HP1/HP4 0.63 % (sense run), R_K/R_L
+       0.15 % (rarray run). The planted clamp riser over XHP2b reads 2.68 % and is caught.
+   * - DR21
+     - The va sense finger (1.28 Ohm at I2) was in no carried path, and a comment weighed an Ohm
+       on a Kelvin line as 9 Ohm on R_K.
+     - None measurable
+     - The finger counts with the Va sense line in the leaves' gain figure; the comment says a
+       ninth.
+     - Closed: rarray_paths_gain -0.0021 % with the finger's -0.0057 % in it (rarray run).
+   * - DR22
+     - 100 mV of VDD ripple at 1 MHz gives 31..42 mV p-p at OUT; chopped mode would alias ripple at
+       its sampling rate to DC.
+     - Fails the supply rows
+     - Supply rejection rows in both modes; buffer and output mirror designed for them.
+     - Open: the step "The output against a real ADC and real supplies" (psrr_ac, ripple).
+   * - DR23
+     - A sampling ADC (2 pF from 0 V for 500 ns) reads +27..33 mV at 2.2 A.
+     - Fails the sampled error
+     - Rows on the sampled error with a 500 ns window, from 0 V and from 1.8 V.
+     - Open: the same step (adc_kick).
+   * - DR24
+     - With ``core`` listed, loop_ac and the model's block runs would lose their extracted parts.
+     - Blinds two rows
+     - The layout script writes ``core_open`` (no D3 link, pins d3 and d3h) for loop_ac; the model's
+       block runs instantiate ``core``.
+     - Closed: both benches' cell files read "core_open, extracted by Magic" and "core, extracted by
+       Magic"; loop_pm 71.3 deg and model_gain -0.098 % worst (signoff run). core_open passes DRC
+       and LVS in the core run.
+   * - DR25
+     - The chopped aliasing row at fch sits on the notch's null.
+     - Passes by construction
+     - The row at 2 fch and at the clock, as a make target.
+     - Open: chopped mode is not built.
+   * - DR26
+     - The rail's ripple is 2 R_L C_Va dV/dt, and VDD reaches VLOAD through the mirror's cascode
+       drains; the held-out runs were at 1.1 A only.
+     - Fails the supply rows
+     - Rows at 0.44 and 2.2 A; Va's capacitance capped and the well stand-in matched to the drawn
+       well; the mirror mended at its source.
+     - Open: the step "The output against a real ADC and real supplies".
+   * - DR27
+     - A reservoir cannot answer the ADC's kick; only bandwidth can.
+     - Fails the sampled error
+     - Buffer budgets: closed-loop pole at least 2.3 MHz, sourcing at least 30 uA, phase margin at
+       0.3, 2 and 2.3 pF.
+     - Open: the same step (adc_kick, buffer_ac at three loads).
+   * - DR28
+     - rc extraction would count the typed routes twice; if it fails, typed resistors cannot sit in
+       core.spice or above it.
+     - Eats budget or fails LVS
+     - Magic's resistance extraction crashed on the core (as on rarray alone), so the routes are drawn
+       as the kit's metal resistors, which the capacitance-only extraction keeps and LVS compares
+       with ip/core.spice within 1 %; no typed route is left in any netlist.
+     - Closed for the routes (core run, LVS). The paths inside the leaves and the routes' via stacks
+       are in no channel run: their gain effect, -0.002 and -0.004 % for the leaves (rarray and sense
+       runs) and under 0.01 % with the stacks, is held by the paths_gain rows. The crash stands as a
+       ``tool:`` row in signoff/pending.

@@ -26,6 +26,8 @@ Xrt rsp rk va vas rsn rsns vaf vaw vlr vload vlf vlo ioc iout core_routes
 * RSP to R_K, wide, as 1 Ohm in series with R_K is -0.04 % of gain
 RRK  rsp rk  sky130_fd_pr__res_generic_m3 w=6 l=11.95
 * Kelvin pair, drawn alike so that their I2 = I3 drops cancel
+* The va line's via2 stack at the array (1.1 Ohm, in no extraction) and its longer run inside sense_core
+* leave it about 1.9 Ohm above the rsn line, a -0.009 % gain term at most.
 RVAS va  vas  sky130_fd_pr__res_generic_m3 w=1 l=78.28
 RRSN rsn rsns sky130_fd_pr__res_generic_m3 w=1 l=77.18
 * Va force line to HP1/HP4

@@ -9,7 +9,7 @@ with a gain-of-2 buffer gives the output.
 ```
  rail --20m-- RSP --[ shunt 25 mOhm ]-- RSN -- load
                |R_K (rarray, 4 units)   |
-              Va (Kelvin sense, force) -- sense (sense_core: HP2/HP3, HN1..HN4, MN1..MN3, clamp, kick,
+              Va (Kelvin sense, force) -- core (sense_core: HP2/HP3, HN1..HN4, MN1..MN3, clamp, kick,
                                                  sense_hp: HP1, HP4) -- I4
                                                      |
               outmirror (4:1, 1:9) --> VLOAD on R_L = 10 R_K (rarray) --> buffer (x2) --> OUT, 2 pF
@@ -20,30 +20,32 @@ with a gain-of-2 buffer gives the output.
 
 The figures come from one `signoff run` of each configuration. signoff/railsense.toml runs the
 corners tt (1.8 V, 27 C, rail 6.75 V), ss_cold (ss, high R and C, 1.62 V, -40 C, rail 4.5 V) and
-ff_hot (ff, low R and C, 1.98 V, 125 C, rail 9 V). "Extracted core" means sense_core, sense_hp and
-rarray from their extracted layouts and the output mirror, bias and buffer from their schematics.
-The extraction holds capacitance only, so the netlists one level up carry the resistance of every
-current path: the routes between the leaves as drawn in the floor plan, with their vias, and the
-paths inside each leaf that feed R_K, R_L or the Kelvin lines, which `make layout` prints from the
-drawn geometry (layout/paths.py). signoff/sense.toml and signoff/rarray.toml run the extracted
-stage and array alone. Rows that name -40 and 125 C ran at both at each corner, and "worst" is the
-worst corner's figure.
+ff_hot (ff, low R and C, 1.98 V, 125 C, rail 9 V). "Extracted core" means the drawn floor plan
+(sense_core, sense_hp, rarray and the routes between them, 209.2 x 105.6 um) extracted as one cell,
+and the output mirror, bias and buffer from their schematics. The extraction holds capacitance and
+the drawn routes' resistance: every route between the leaves that carries current is drawn as the
+kit's metal resistor, which the extraction keeps and LVS compares with ip/core.spice. The paths
+inside each leaf hold no resistance in any channel run, so the leaves' own runs hold their effect on
+the gain from the drawn geometry (layout/paths.py, `make paths`). signoff/core.toml checks the floor
+plan alone, and signoff/sense.toml and signoff/rarray.toml the stage and the array. Rows that name
+-40 and 125 C ran at both at each corner, and "worst" is the worst corner's figure.
 
 | figure | limit | worst (where) | run | view |
 |---|---|---|---|---|
-| worst error, 0.44..2.2 A | 2.0 % FS (tt), 3.0 % FS | 0.294 % FS (ss_cold), 0.056 % FS at tt | transfer | extracted core |
-| gain error | +-2 % | -0.466 % (ss_cold) | transfer | extracted core |
+| worst error, 0.44..2.2 A | 2.0 % FS (tt), 3.0 % FS | 0.292 % FS (ss_cold), 0.057 % FS at tt | transfer | extracted core |
+| gain error | +-2 % | -0.464 % (ss_cold) | transfer | extracted core |
 | nonlinearity | 0.5 % FS | 0.063 % FS (ss_cold) | transfer | extracted core |
-| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.50 mV (tt) | transfer | extracted core |
+| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.82 mV (tt) | transfer | extracted core |
 | line change 4.5 -> 9 V at 1.1 A | 11 mV | 1.29 mV (ff_hot) | railsweep | extracted core |
 | largest HV Vgs / Vds, rail sweep | 5.0 / 10.0 V | 1.97 / 8.24 V | railsweep | extracted core |
 | largest HV Vgs / Vds, 1 us rail ramp | 5.0 / 10.0 V | 1.98 / 8.92 V | ramp | extracted core |
 | start-up after the ramp | 25 us | 21.4 us (ss_cold, 125 C) | ramp | extracted core |
-| settling 0.44 -> 2.2 A | 10 us | 9.07 us (ss_cold, 125 C) | step | extracted core |
+| settling 0.44 -> 2.2 A | 10 us | 9.08 us (ss_cold, 125 C) | step | extracted core |
 | power, 9 V rail, 1.1 A | 1.0 mW | 0.200 mW (tt) | power | extracted core |
 | buffer phase margin | 60 deg | 65.8 deg (ff_hot, 125 C) | buffer_ac | schematic |
-| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg | 71.2 deg (ff_hot, -40 C) | loop_ac | extracted core |
-| sense stage alone, gain (sense_gain) | +-2 % | -0.038 % (ss_cold) | sense_dc | extracted |
+| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg | 71.3 deg (ff_hot, -40 C) | loop_ac | extracted core |
+| sense stage alone, gain (sense_gain) | +-2 % | +0.078 % (ff_hot) | sense_dc | extracted |
+| the core alone, voltage across R_L per ampere (core_gain) | +-2 % | -0.443 % (ss_cold) | core_dc | core extracted as one cell |
 | array alone, R_L / R_K (rarray_ratio) | +-2 % | -0.002 % (ss_cold) | rarray_dc | extracted |
 | model against the channel, gain at 1.1 A (model_gain) | +-0.5 % | -0.098 % (ff_hot) | model | model, fitted from extracted core blocks |
 
@@ -55,23 +57,25 @@ Project rows (not locked):
 | largest 01v8 Vds at VDD 1.98 V and -40 C, overload / ramp | 1.98 V | 1.944 / 1.977 V | overload, ramp | extracted core |
 | overload Vgs / Vds, recovery | 5.0 / 10.0 V, 20 us | 2.79 / 8.05 V, 10.7 us | overload | extracted core |
 | down step 2.2 -> 0.44 A | 20 us | 19.2 us (ss_cold, 125 C) | step | extracted core |
-| gain spread, 3 sigma of 30 samples | 1.4 % | 1.139 % (tt) | transfer | extracted core |
-| start-up with VDD after the rail | 25 us | 55.1 us (ff_hot), not met | modes | extracted core |
-| output at zero current | 50 mV | 35.5 mV (tt) | modes | extracted core |
-| zero-current peak-to-peak | 11 mV | 38.1 mV (ff_hot), not met | modes | extracted core |
+| gain spread, 3 sigma of 30 samples | 1.4 % | 1.105 % (tt) | transfer | extracted core |
+| start-up with VDD after the rail | 25 us | 55.4 us (ff_hot), not met | modes | extracted core |
+| output at zero current | 50 mV | 35.7 mV (tt) | modes | extracted core |
+| zero-current peak-to-peak | 11 mV | 38.0 mV (ff_hot), not met | modes | extracted core |
 | R_L / R_K budget, its sigma over 30 samples | 0.1 %, 0.2 % | -0.002 %, 0.153 % | rarray_dc | extracted |
 | R_L's foot, drawn path (foot_ohm) | 2.5 Ohm | 1.10 Ohm | paths | drawn geometry |
 | current paths that need li1 or a tap, rarray / sense_core / sense_hp | 0 | 0 / 0 / 0 | paths | drawn geometry |
-| path resistances carried one level up against the drawing | 5 % | 0.08 % (rarray) | paths | drawn geometry |
-| the model's own gain against 0.5 V/A (model_own_gain) | +-2 % | -0.392 % (ss_cold) | model | model, fitted from extracted core blocks |
+| gain change of the paths inside the leaves, rarray / sense_core | +-0.05 % | -0.002 / -0.004 % | paths | drawn geometry |
+| metal over matched devices, largest difference in a set: HP2/HP3, MN1:MN2:MN3, HP1/HP4, R_K/R_L | 1 % | 0.18, 0.13, 0.63, 0.15 % | cover | drawn geometry |
+| the model's own gain against 0.5 V/A (model_own_gain) | +-2 % | -0.390 % (ss_cold) | model | model, fitted from extracted core blocks |
 | model against the channel, output at 1.1 A (model_out) | +-1 mV | -0.033 mV (ss_cold) | model | model and extracted core |
-| model against the channel, line change 4.5 -> 9 V (model_line) | +-1 mV | +0.0014 mV (ss_cold) | model | model and extracted core |
+| model against the channel, line change 4.5 -> 9 V (model_line) | +-1 mV | +0.0013 mV (ss_cold) | model | model and extracted core |
 | model against the channel, bow over nine currents (model_bow) | 0.05 % FS | 0.029 % FS (ff_hot) | model | model and extracted core |
 
-The gain spread read 1.466 % before this netlist gained the buffer's output clamp, the split
-start-up feed and the output mirror's hold capacitor. With those devices the same seeds draw
-differently for every device after them, and the row now reads 1.139 %. A 30-sample estimate of a
-sigma is itself uncertain by about 13 % (one sigma), so the row is met but not by a wide margin.
+The mismatch rows draw a fixed seed for each device in netlist order, so a netlist with other
+devices draws differently. The gain spread read 1.466 % before the buffer's output clamp, the split
+start-up feed and the output mirror's hold capacitor were added, 1.139 % after, and 1.105 % with the
+core extracted as one cell (the offset 2.50 and then 2.82 mV). A 30-sample estimate of a sigma is
+itself uncertain by about 13 % (one sigma), so the gain spread row is met but not by a wide margin.
 
 ## Commands
 
@@ -82,21 +86,28 @@ CI runs `make test` on every landing and then prints signoff/pending. It fails o
 or on a configuration that reads SIGNOFF FAIL or SIGNOFF ERROR. `make model` compiles the
 Verilog-A model, `make records` writes the long sweeps through it into doc/model_records.md,
 `make plots` redraws the datasheet's curves and `make layout-plots` the layout PNGs in doc/.
+`make paths` prints the resistance of every current path inside the leaves from the drawn geometry
+(about a minute); the leaves' signoff runs call the same solver for their rows.
 
 ## Signoff
 
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means every failing item is listed in signoff/pending, which CI prints. signoff/sense.toml and
-signoff/rarray.toml read SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and in Magic's
-full rules, LVS match, their rows met on the extracted netlists, their planted faults caught).
-signoff/railsense.toml reads SIGNOFF OPEN, and these items are open:
+means every failing item is listed in signoff/pending, which CI prints. signoff/core.toml,
+signoff/sense.toml and signoff/rarray.toml read SIGNOFF PASS (zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, LVS match, their rows met on the extracted netlists, their planted
+faults caught). signoff/railsense.toml reads SIGNOFF OPEN, and these items are open:
 
-- start-up with VDD after the rail, 55.1 us against 25 us
-- the peak-to-peak output at zero current, 38.1 mV against 11 mV
+- start-up with VDD after the rail, 55.4 us against 25 us
+- the peak-to-peak output at zero current, 38.0 mV against 11 mV
 - the planted fault hp3_source_on_va, a listed miss in the channel that LVS catches in
   signoff/sense.toml
 - the planted layout fault foot_on_li1, a listed miss in the channel (the extraction holds no
-  resistance) that foot_ohm catches in signoff/rarray.toml
+  resistance inside a leaf) that foot_ohm catches in signoff/rarray.toml
+- the planted layout fault rl_stacks_over_ring, a listed miss in the channel (the short kills the
+  output, so the transfer bench's live check prints no figure, which is no catch) that LVS catches
+  in signoff/core.toml
+- Magic's resistance extraction, which crashes on the core and on rarray alone (a `tool:` row);
+  the core is extracted with capacitance and its routes drawn as the kit's metal resistors
 - the diffusion and poly fill blocks, which Magic's sky130 tech reads as obstructions that remove
   the devices under them (a `tool:` row); the metal fill blocks are drawn
 

@@ -75,14 +75,15 @@ internal nodes. After the 10 A overload the output is back within 1 % FS of its 
 
 Each figure is the worst over the three corners, and the corner column says where it occurred. Rows
 that name -40 or 125 C ran at both temperatures at each corner, and the mismatch rows and power run
-at tt only. "Extracted core" means sense_core, sense_hp and rarray from their extracted layouts and
-the output mirror, bias and buffer from their schematics. The extraction holds capacitance only,
-so the resistance of each current path is added in the level above: the routes between the leaves
-from the drawn floor plan, and the paths inside each leaf that carry current into R_K or R_L
-(RRKI, RLDI, RLOI) or along the Kelvin lines (RVASI, RRSNI), as `make layout` prints them from the
-drawn geometry. Channel figures come from one
-`signoff run signoff/railsense.toml`. The rows on the stage and the array alone come from
-`signoff run signoff/sense.toml` and `signoff run signoff/rarray.toml`. Gain is the endpoint slope
+at tt only. "Extracted core" means the drawn floor plan (sense_core, sense_hp, rarray and the
+routes between them) extracted as one cell, and the output mirror, bias and buffer from their
+schematics. The extraction holds capacitance and the resistance of the routes between the leaves
+that carry current, which are drawn as the kit's metal resistors. The paths inside each leaf that
+carry current into R_K or R_L or along the Kelvin lines hold no resistance in the channel's runs, and
+the leaves' runs hold their effect on the gain to 0.05 % from the drawn geometry. Channel figures
+come from one
+`signoff run signoff/railsense.toml`. The rows on the core, the stage and the array alone come from
+`signoff run signoff/core.toml`, `signoff run signoff/sense.toml` and `signoff run signoff/rarray.toml`. Gain is the endpoint slope
 from 0.44 to 2.2 A, offset is the zero-current intercept of that line referred to the shunt, and
 full scale (FS) is 1.1 V.
 
@@ -90,54 +91,56 @@ The specification's rows:
 
 | parameter | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| worst error, 0.44..2.2 A | 2.0 % FS | 0.056 % FS | tt | extracted core | transfer |
-| worst error, 0.44..2.2 A | 3.0 % FS | 0.294 % FS | ss_cold | extracted core | transfer |
-| gain error against 0.5 V/A | +-2 % | -0.466 % | ss_cold | extracted core | transfer |
+| worst error, 0.44..2.2 A | 2.0 % FS | 0.057 % FS | tt | extracted core | transfer |
+| worst error, 0.44..2.2 A | 3.0 % FS | 0.292 % FS | ss_cold | extracted core | transfer |
+| gain error against 0.5 V/A | +-2 % | -0.464 % | ss_cold | extracted core | transfer |
 | nonlinearity | 0.5 % FS | 0.063 % FS | ss_cold | extracted core | transfer |
-| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.50 mV | tt | extracted core | transfer |
+| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.82 mV | tt | extracted core | transfer |
 | line, rail 4.5 -> 9 V at 1.1 A | 11 mV | 1.29 mV | ff_hot | extracted core | railsweep |
-| settling to 1 % of the step, 0.44 -> 2.2 A | 10 us | 9.07 us | ss_cold, 125 C | extracted core | step |
+| settling to 1 % of the step, 0.44 -> 2.2 A | 10 us | 9.08 us | ss_cold, 125 C | extracted core | step |
 | start-up after the 1 us rail ramp | 25 us | 21.4 us | ss_cold, 125 C | extracted core | ramp |
 | power from rail and VDD, 9 V, 1.1 A | 1.0 mW | 0.200 mW | tt | extracted core | power |
 | buffer phase margin, 2 pF | 60 deg min | 65.8 deg | ff_hot, 125 C | schematic | buffer_ac |
-| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg min | 71.2 deg | ff_hot, -40 C | extracted core | loop_ac |
-| sense stage alone, I4 against (4/9) I_RK | +-2 % | -0.038 % | ss_cold | extracted | sense_dc |
+| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg min | 71.3 deg | ff_hot, -40 C | extracted core | loop_ac |
+| sense stage alone, I4 against (4/9) I_RK | +-2 % | +0.078 % | ff_hot | extracted | sense_dc |
+| core alone, voltage across R_L per ampere against 0.25 V/A | +-2 % | -0.443 % | ss_cold | core extracted as one cell | core_dc |
 | array alone, R_L/R_K against 10 | +-2 % | -0.002 % | ss_cold | extracted | rarray_dc |
 | model against the channel, gain at 1.1 A | +-0.5 % | -0.098 % | ff_hot | model, fitted from extracted core blocks | model |
-| offset, stretch | 2.0 mV | 2.50 mV, missed | tt | extracted core | transfer |
+| offset, stretch | 2.0 mV | 2.82 mV, missed | tt | extracted core | transfer |
 | nonlinearity, stretch | 0.2 % FS | 0.063 % FS | ss_cold | extracted core | transfer |
 
-The stretch rows are printed and gate nothing. The offset of 2.50 mV at the shunt equals 100 mA
-of load current, or 50 mV at OUT. The mismatch rows draw a fixed seed for each device in netlist
-order, so a netlist with more devices draws differently: this run's offset reads 2.50 mV where the
-same seeds gave 2.75 mV before the buffer's clamp, the split start-up feed and the mirror's hold
-capacitor were added.
+The stretch rows are printed and gate nothing. The offset of 2.82 mV at the shunt equals 113 mA
+of load current, or 56 mV at OUT. The mismatch rows draw a fixed seed for each device in netlist
+order, so a netlist with other devices draws differently: the same seeds gave 2.75 mV before the
+buffer's clamp, the split start-up feed and the mirror's hold capacitor were added, 2.50 mV after,
+and 2.82 mV with the core extracted as one cell. The core_dc bench feeds R_L through the channel's
+own output mirror (schematic), so core_gain includes the mirror's error.
 
 The project's own rows:
 
 | parameter | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
 | settling, down step 2.2 -> 0.44 A | 20 us | 19.2 us | ss_cold, 125 C | extracted core | step |
-| gain spread, 3 sigma of 30 samples | 1.4 % | 1.139 % | tt | extracted core | transfer |
+| gain spread, 3 sigma of 30 samples | 1.4 % | 1.105 % | tt | extracted core | transfer |
 | overload recovery, 10 A -> 2.2 A | 20 us | 10.7 us | ff_hot | extracted core | overload |
-| start-up with VDD after the rail | 25 us | 55.1 us, not met | ff_hot | extracted core | modes |
-| output at zero current, after 0.2 A reversed | 50 mV | 35.5 mV | tt | extracted core | modes |
-| peak-to-peak output at zero current | 11 mV | 38.1 mV, not met | ff_hot | extracted core | modes |
+| start-up with VDD after the rail | 25 us | 55.4 us, not met | ff_hot | extracted core | modes |
+| output at zero current, after 0.2 A reversed | 50 mV | 35.7 mV | tt | extracted core | modes |
+| peak-to-peak output at zero current | 11 mV | 38.0 mV, not met | ff_hot | extracted core | modes |
 | R_L/R_K against 10 | +-0.1 % | -0.002 % | ss_cold | extracted | rarray_dc |
 | R_L/R_K sigma of 30 samples | 0.2 % | 0.153 % | tt | extracted | rarray_dc |
 | R_L's foot, XRL10's head to the vlo pin | 2.5 Ohm | 1.10 Ohm | | drawn geometry | paths |
 | current paths that need li1 or a tap (rarray, sense_core, sense_hp) | 0 | 0, 0, 0 | | drawn geometry | paths |
-| carried path resistances against the drawing (rarray, sense_core) | 5 % | 0.08 %, 0.04 % | | drawn geometry | paths |
+| gain change of the paths inside the leaves, which the channel's runs do not hold (rarray, sense_core) | +-0.05 % | -0.0021 %, -0.0036 % | | drawn geometry | paths |
 | gate or body share under metal, largest difference in a set (HP2/HP3, MN1:MN2:MN3, HP1/HP4, R_K/R_L) | 1 % | 0.18 %, 0.13 %, 0.63 %, 0.15 % | | drawn geometry | cover |
-| the model's own gain against 0.5 V/A | +-2 % | -0.392 % | ss_cold | model, fitted from extracted core blocks | model |
+| the model's own gain against 0.5 V/A | +-2 % | -0.390 % | ss_cold | model, fitted from extracted core blocks | model |
 | model against the channel, output at 1.1 A | +-1 mV | -0.033 mV | ss_cold | model and extracted core | model |
-| model against the channel, line change 4.5 -> 9 V at 1.1 A | +-1 mV | +0.0014 mV | ss_cold | model and extracted core | model |
+| model against the channel, line change 4.5 -> 9 V at 1.1 A | +-1 mV | +0.0013 mV | ss_cold | model and extracted core | model |
 | model against the channel, bow over nine currents | 0.05 % FS | 0.029 % FS | ff_hot | model and extracted core | model |
 
 The stress rows are in Absolute maximum ratings. The power bench also reads 57.0 uA from VDD at
-2.2 A (tt, extracted core). The gain spread read 1.466 % on the earlier draw described above,
+2.2 A (tt, extracted core). The gain spread read 1.466 % and 1.139 % on the earlier draws described above,
 and a 30-sample estimate of a sigma is itself uncertain by about 13 %, so the row is met but not
-by a wide margin. The paths rows come from `make layout`'s solver on the drawn geometry at the kit's
+by a wide margin. The paths rows come from `make paths`'s solver on the drawn geometry at the kit's
 typical sheet values (signoff runs of the rarray and sense configurations). The cover row counts the
 metal over each matched unit's gate or body other than its own strips, heads and gate contact; HP1/HP4's
 0.63 % comes from the metal3 lines to their pins, which cross one unit of each and 1 um more of HP1's.
@@ -164,7 +167,7 @@ Phase margin of the buffer and of the Va=Vb loop at each corner, -40 and 125 C (
 
 ![Drawn core](layout_core.png)
 
-The drawn core that the signoff runs extract, with rarray on the left, sense_core in the centre and sense_hp on the right (layout/core.py, drawn by `make layout-plots`).
+The drawn core, 209.2 x 105.6 um (22101 um2), that the signoff runs extract as one cell, with rarray on the left, sense_core in the centre and sense_hp on the right (layout/core.py, drawn by `make layout-plots`). The routes between the leaves that carry current are the kit's metal resistors, and a metal2 bus under the floor plan ties the three substrate rings to the vss pin.
 
 ## Theory of operation
 
@@ -270,10 +273,14 @@ n-well at Va, clamp Va - D3 at 3.5..4 V and carry pA at the operating point.
 
 ## Blocks
 
-Each leaf is one SPICE subcircuit under ip/. The level `sense` joins sense_core and sense_hp and
-carries the routes between the drawn leaves as kit metal resistors of their drawn length and
-width, with the well diodes that no leaf draws. The top cell `railsense` holds the five blocks
-and no devices of its own.
+Each leaf is one SPICE subcircuit under ip/. The drawn floor plan `core rsp rsn iout vload vlo vcasn
+vsu vaw vss` (ip/core.spice) joins sense_core, sense_hp and rarray with the routes between them,
+each route that carries current as the kit's metal resistor of its drawn length and width. Its
+ports are those of the leaves that leave the floor plan, and vaw, HP1/HP4's n-well at Va, for the
+well's stand-in diode one level up. `core_open` is the same floor plan without the D3 link, with d3
+(sense_core's side) and d3h (sense_hp's side) as ports, for the loop gain. The top cell `railsense`
+holds the core, its well diodes (`core_wells`), the output mirror, the bias and the buffer, and no
+devices of its own.
 
 `sense_core rsp va rsn d3 dp1 dp4 iout vcasn vsu vss` holds HP2, HP3, HN1 to HN4, the ratio
 mirror, the clamp and the kick.
@@ -409,24 +416,33 @@ need the 25 us start-up. In either order every 01v8 device stays within 1.98 V.
 
 These items stand open in signoff/pending, and no release is cut while one does.
 
-- Start-up with VDD after the rail takes 55.1 us against 25 us (ff_hot, modes, extracted core).
+- Start-up with VDD after the rail takes 55.4 us against 25 us (ff_hot, modes, extracted core).
   After a reversed current the loop's drive on D3 is about 25 nA on about 6 pF. Three attempts
   (kick 5:1, floor sinks under I2 and I3, kick 4:1) are recorded in Design failures. A bias that
   speeds the loop either raises the zero-current output one to one or needs a cancelling current
   whose mismatch tilts the gain.
-- The peak-to-peak output at zero current is 38.1 mV against 11 mV (ff_hot, modes, extracted
+- The peak-to-peak output at zero current is 38.0 mV against 11 mV (ff_hot, modes, extracted
   core), from the same mechanism and with the same three attempts.
 - The planted fault that moves HP3's source to Va in the sense_core schematic is a listed miss in
-  `signoff run signoff/railsense.toml`. The channel simulates the drawn stage's extraction, so a
+  `signoff run signoff/railsense.toml`. The channel simulates the drawn core's extraction, so a
   slip in the schematic never reaches it. LVS catches it in `signoff run signoff/sense.toml`.
 - The planted layout fault that draws R_L's foot on li1 (about 73 Ohm, +0.3 % of gain) is a listed
-  miss in `signoff run signoff/railsense.toml`, because the extraction holds no resistance. The
-  drawn path's resistance catches it in `signoff run signoff/rarray.toml` (foot_ohm).
+  miss in `signoff run signoff/railsense.toml`, because the extraction holds no resistance inside
+  a leaf. The drawn path's resistance catches it in `signoff run signoff/rarray.toml` (foot_ohm).
+- The planted layout fault that puts R_L's via1 stacks back over the array's ring is a listed miss
+  in `signoff run signoff/railsense.toml`. It joins R_L's ends to VSS, so the output collapses and
+  the transfer bench's live check prints no figure, which is no catch. LVS catches it in
+  `signoff run signoff/core.toml`.
+- Magic's resistance extraction crashes on the core (and on rarray alone), so the core is extracted
+  with capacitance only and its routes between the leaves are drawn as the kit's metal resistors.
+  The via stacks in series with those routes (1.1 Ohm on the Va sense line, 0.75 Ohm at each end of
+  R_L) and the paths inside the leaves are in no channel run. Their effect on the gain is under
+  0.01 % by the drawn geometry (make paths and the core's route table).
 - The diffusion and poly fill blocks are not drawn. Magic's sky130 tech reads those waffle-drop
   layers as obstructions that remove the devices under them from the extraction. The metal fill
   blocks (met1 to met4) cover the offset pair, the mirror row, the cascode pair, HP1/HP4 and the
   array. Ask for diffusion and poly fill to be kept off these areas when the chip is filled.
-- The offset stretch row (2 mV) is missed at 2.50 mV. It gates nothing, and a chopped sense stage
+- The offset stretch row (2 mV) is missed at 2.82 mV. It gates nothing, and a chopped sense stage
   would be needed.
 
 The output mirror, bias and buffer are not drawn, so every channel figure uses their schematics.
@@ -473,29 +489,29 @@ and draws `irsp0 + grsp vsh` from RSP, `irsn0 + grsn vsh` from RSN and `idd0 + g
 vshref is the shunt voltage at 1.1 A (27.5 mV), so gain is the slope there and bow the curvature.
 Every parameter is fitted by the model bench from block runs at the corner in question, so a
 model card belongs to one corner. The bench (model/bench.py, a command bench of
-signoff/railsense.toml) runs three short transients. The first holds the sense stage with the
-array and the bias block, with the output mirror's input as its load, and steps the load current
+signoff/railsense.toml) runs three short transients. The first holds the drawn core (the sense
+stage with the array) and the bias block, with the output mirror's input as its load, and steps the load current
 through six levels from 0.44 to 2.2 A (with 10 % steps) and the rail to 4.5 and 9 V. The second
-feeds I4 into the output mirror with R_L and the buffer as its load. The third drives the buffer
+feeds I4 into the output mirror with the core's R_L and the buffer as its load. The third drives the buffer
 with 2 pF through R_L's 25 kOhm and adds an AC run. model/fit.py fits each block's transfer as a
 parabola, composes the three, and reduces the steps as follows.
 
 | parameter | meaning | from | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain x 25 mOhm | slope at 1.1 A, V/A | the three blocks' slopes at 1.1 A | 0.49977 | 0.49804 | 0.49965 |
+| gain x 25 mOhm | slope at 1.1 A, V/A | the three blocks' slopes at 1.1 A | 0.49978 | 0.49805 | 0.49966 |
 | vos | offset at the shunt, mV | the three blocks' values at 1.1 A, referred to the shunt | 0.030 | 0.106 | 0.002 |
 | bow | departure from the line at 1.32 A, mV at OUT | the three blocks' curvatures | -0.169 | +0.664 | -0.441 |
 | kline | output per rail volt, mV/V | sense I4 at 4.5 and 9 V | 0.254 | 0.230 | 0.287 |
-| fsense, nsense | sense loop pole at 1.1 A, kHz, and its exponent | the 10 % steps of I4 | 83.0, 0.95 | 104.4, 0.97 | 224.2, 1.16 |
-| fmirror, nmirror | output mirror pole, kHz, and its exponent | the 10 % steps of VLOAD | 298.5, 0.13 | 382.3, 0.10 | 225.1, 0.19 |
+| fsense, nsense | sense loop pole at 1.1 A, kHz, and its exponent | the 10 % steps of I4 | 82.9, 0.95 | 104.3, 0.97 | 223.9, 1.16 |
+| fmirror, nmirror | output mirror pole, kHz, and its exponent | the 10 % steps of VLOAD | 298.6, 0.13 | 382.4, 0.10 | 225.2, 0.19 |
 | fbuffer | buffer closed-loop pole, kHz | -3 dB point of the AC run | 896 | 885 | 916 |
 
-The tt, ss_cold and ff_hot values are from one `signoff run signoff/railsense.toml`, sense stage
-and array extracted. In the same run the bench simulates the transistor channel and the model
+The tt, ss_cold and ff_hot values are from one `signoff sim signoff/railsense.toml model`, the core
+extracted as one cell. In the same run the bench simulates the transistor channel and the model
 side by side on the transfer bench's nine currents, at 1.0, 1.1 and 1.2 A, and with the rail
 stepped from 4.5 to 9 V at 1.1 A. The model's slope at 1.1 A is within -0.030 % (tt), +0.011 %
 (ss_cold) and -0.098 % (ff_hot) of the channel's (row model_gain, limit 0.5 %), its output at
-1.1 A within 0.033 mV (model_out, 1 mV), its line change within 0.0014 mV (model_line, 1 mV) and
+1.1 A within 0.033 mV (model_out, 1 mV), its line change within 0.0013 mV (model_line, 1 mV) and
 its departure from its own endpoint line within 0.029 % FS of the channel's (model_bow, 0.05 %
 FS). The planted fault mirror_mpi_wide (the output mirror's PMOS input unit drawn w=13 instead of
 12) moves the fitted gain far outside +-2 % and is caught by model_own_gain, which shows that the
