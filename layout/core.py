@@ -101,7 +101,7 @@ def layer_of(pins, net):
     return METAL2 if pins[net][0] == METAL2[0] else METAL3
 
 
-def ring_bottom(leaf, name, box):
+def ring_bottom(leaf, box):
     """the lower side of the outermost metal1 ring of the leaf placed in box"""
     metal1 = db.Region(leaf.cell.begin_shapes_rec(leaf.layout.layer(*METAL1))).merged()
     inside = metal1 & db.Region(db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top)))
@@ -226,17 +226,19 @@ def core(open_loop=False):
     for name, net in (("RIO", "iout"), ("vcasn", "vcasn"), ("vsu", "vsu")):
         x, y = pin(core_pins, net)
         points = [(x, core_box.bottom + THICK_OXIDE_MARGIN), (x, bottom)]
-        length, marked = route(leaf, METAL3, SENSE_WIDTH, points, start=False, end=False, resistor=True,
-                               clear=(CORNER_GAP, PIN_CLEAR)) if net == "iout" else \
-            (route(leaf, METAL3, SENSE_WIDTH, points, start=False, end=False), 0.0)
+        if net == "iout":
+            length, marked = route(leaf, METAL3, SENSE_WIDTH, points, start=False, end=False, resistor=True,
+                                   clear=(CORNER_GAP, PIN_CLEAR))
+        else:
+            length, marked = route(leaf, METAL3, SENSE_WIDTH, points, start=False, end=False), 0.0
         leaf.label(METAL3, net, x, bottom + 0.5)
         record(name, f"sense_core {net} - edge", [(METAL3, SENSE_WIDTH, length, marked)])
 
     # Tie the three substrate rings on a metal2 bus under the floor plan
     bus = bottom - 2.0
     leaf.box(METAL2, box_r.left, bus - VSS_WIDTH / 2, box_h.right, bus + VSS_WIDTH / 2)
-    for name, box in (("rarray", box_r), ("sense_core", core_box), ("sense_hp", box_h)):
-        ring = ring_bottom(leaf, name, box)
+    for box in (box_r, core_box, box_h):
+        ring = ring_bottom(leaf, box)
         x = ring[0] + 3.0
         metal1_to_metal2(leaf, x, ring[1], x + VSS_WIDTH, ring[3])
         leaf.box(METAL2, x, bus, x + VSS_WIDTH, ring[3])
