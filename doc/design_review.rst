@@ -257,7 +257,9 @@ ss_cold and ff_hot. DR22, DR23, DR25, DR26 and DR27 belong to later steps and st
        largest difference within a set to 1 %. The vcasn riser runs outside the mirror row and the
        iout line midway between MN2 and MN3.
      - Closed: HP2/HP3 0.18 %, MN1:MN2:MN3 0.13 % (was 3.6 %), HP1/HP4 0.63 % (sense run), R_K/R_L
-       0.15 % (rarray run). The planted clamp riser over XHP2b reads 2.68 % and is caught.
+       0.15 % (rarray run). The planted clamp riser over XHP2b reads 2.68 % and is caught. The floor
+       plan's own routes cover no gate or resistor body of its leaves (core_cover 0 um2, core run),
+       and a planted IOUT line started over the mirror row (3.3 um2) is caught.
    * - DR21
      - The va sense finger (1.28 Ohm at I2) was in no carried path, and a comment weighed an Ohm
        on a Kelvin line as 9 Ohm on R_K.

@@ -29,6 +29,10 @@ SETS = {
 }
 
 
+# Floor plans whose own routes must keep off every leaf's devices
+FLOOR_PLANS = ["core", "core_open"]
+
+
 def fail(message):
     print(f"cover: {message}", file=sys.stderr)
     sys.exit(1)
@@ -95,6 +99,32 @@ class Drawn:
             covered[label] = self.um2(over)
             union += over
         return area, covered, self.um2(union.merged())
+
+
+def floor_plan_cover(name, folder=GDS):
+    """um2 of the floor plan's own metal, outside its leaves, over any gate or resistor body of a leaf"""
+    gds = os.path.join(folder, f"{name}.gds")
+    if not os.path.exists(gds):
+        fail(f"{gds} is missing: run make layout")
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    if not any(True for _ in top.each_inst()):
+        fail(f"{name}: the floor plan places no leaf")
+
+    def region(layer, own_only=False):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(top.shapes(index) if own_only else top.begin_shapes_rec(index))
+
+    devices = (region(POLY) & region(DIFF)) + (region(POLY_RESISTOR) & region(POLY))
+    over = db.Region()
+    for metal in METALS.values():
+        over += region(metal, own_only=True) & devices
+    area = over.merged().area() * layout.dbu ** 2
+    print(f"cover: {name}: the floor plan's own metal over gates and resistor bodies {area:.3f} um2")
+    return area
 
 
 def spread(fractions):
@@ -209,12 +239,15 @@ def hold_to_extraction(name, netlist, schematic=None, sets=None):
 
 
 def main(argv):
-    names = [a for a in argv if not a.startswith("-")] or list(SETS)
+    names = [a for a in argv if not a.startswith("-")] or list(SETS) + list(FLOOR_PLANS)
     figures = {}
     for name in names:
-        if name not in SETS:
+        if name in FLOOR_PLANS:
+            figures[name] = floor_plan_cover(name)
+        elif name in SETS:
+            figures.update(leaf_cover(name))
+        else:
             fail(f"no matched sets listed for {name}")
-        figures.update(leaf_cover(name))
 
     # Hold the measured units to the leaves that signoff extracted from the same GDS
     if "--figures" in argv:
@@ -222,9 +255,13 @@ def main(argv):
         if not os.path.isfile(netlist):
             fail("--figures needs $SIGNOFF_NETLIST, the extracted leaves these figures speak for")
         for name in names:
-            hold_to_extraction(name, netlist)
+            if name in FLOOR_PLANS:
+                subcircuit(netlist, name)
+            else:
+                hold_to_extraction(name, netlist)
         for figure, value in figures.items():
-            print(f"{figure}_cover_pct = {value:.4f}")
+            unit = "um2" if figure in FLOOR_PLANS else "pct"
+            print(f"{figure}_cover_{unit} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -198,3 +198,47 @@ def test_clamp_riser_over_hp2_is_caught(tmp_path):
     print(f"offset pair {figures['offset_pair']} %, mirror {figures['mirror']} %")
     assert float(figures["offset_pair"]) > 1.0
     assert float(figures["mirror"]) <= 1.0
+
+
+def write_floor_plan(folder, metal, name="plan"):
+    """a floor plan placing one leaf of two gates, with metal of its own"""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    leaf = layout.create_cell("leaf")
+    for box in GATES.values():
+        for layer in (POLY, DIFF):
+            leaf.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+        leaf.shapes(layout.layer(*MET3)).insert(db.DBox(*box))
+    plan = layout.create_cell(name)
+    plan.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(10.0, 0.0)))
+    for layer, boxes in metal.items():
+        for box in boxes:
+            plan.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def test_floor_plan_route_over_half_a_gate(tmp_path):
+    print("a floor plan's metal2 over half of XA as placed, the leaf's own metal3 not counted")
+    write_floor_plan(tmp_path, {MET2: [(11.0, -1.0, 12.5, 5.0)]})
+    assert cover.floor_plan_cover("plan", folder=str(tmp_path)) == pytest.approx(4.0)
+
+
+def test_floor_plan_routes_beside_the_leaf(tmp_path):
+    print("a floor plan's metal beside the leaf")
+    write_floor_plan(tmp_path, {MET1: [(0.0, 0.0, 9.0, 4.0)], MET2: [(10.0, 5.0, 17.0, 6.0)]})
+    assert cover.floor_plan_cover("plan", folder=str(tmp_path)) == pytest.approx(0.0)
+
+
+def test_floor_plan_missing_fails(tmp_path):
+    print("no floor plan GDS")
+    with pytest.raises(SystemExit):
+        cover.floor_plan_cover("plan", folder=str(tmp_path))
+
+
+def test_floor_plan_without_leaves_fails(tmp_path):
+    print("a floor plan that places nothing")
+    layout = db.Layout()
+    layout.create_cell("plan").shapes(layout.layer(*MET1)).insert(db.DBox(0, 0, 1, 1))
+    layout.write(str(tmp_path / "plan.gds"))
+    with pytest.raises(SystemExit):
+        cover.floor_plan_cover("plan", folder=str(tmp_path))

@@ -66,6 +66,7 @@ Project rows (not locked):
 | current paths that need li1 or a tap, rarray / sense_core / sense_hp | 0 | 0 / 0 / 0 | paths | drawn geometry |
 | gain change of the paths inside the leaves, rarray / sense_core | +-0.05 % | -0.002 / -0.004 % | paths | drawn geometry |
 | metal over matched devices, largest difference in a set: HP2/HP3, MN1:MN2:MN3, HP1/HP4, R_K/R_L | 1 % | 0.18, 0.13, 0.63, 0.15 % | cover | drawn geometry |
+| the floor plan's own metal over any gate or resistor body, core / core_open | 0 um2 | 0 / 0 um2 | cover | drawn geometry |
 | the model's own gain against 0.5 V/A (model_own_gain) | +-2 % | -0.390 % (ss_cold) | model | model, fitted from extracted core blocks |
 | model against the channel, output at 1.1 A (model_out) | +-1 mV | -0.033 mV (ss_cold) | model | model and extracted core |
 | model against the channel, line change 4.5 -> 9 V (model_line) | +-1 mV | +0.0013 mV (ss_cold) | model | model and extracted core |

@@ -132,6 +132,7 @@ The project's own rows:
 | current paths that need li1 or a tap (rarray, sense_core, sense_hp) | 0 | 0, 0, 0 | | drawn geometry | paths |
 | gain change of the paths inside the leaves, which the channel's runs do not hold (rarray, sense_core) | +-0.05 % | -0.0021 %, -0.0036 % | | drawn geometry | paths |
 | gate or body share under metal, largest difference in a set (HP2/HP3, MN1:MN2:MN3, HP1/HP4, R_K/R_L) | 1 % | 0.18 %, 0.13 %, 0.63 %, 0.15 % | | drawn geometry | cover |
+| the floor plan's own metal over any gate or resistor body (core, core_open) | 0 um2 | 0, 0 um2 | | drawn geometry | cover |
 | the model's own gain against 0.5 V/A | +-2 % | -0.390 % | ss_cold | model, fitted from extracted core blocks | model |
 | model against the channel, output at 1.1 A | +-1 mV | -0.033 mV | ss_cold | model and extracted core | model |
 | model against the channel, line change 4.5 -> 9 V at 1.1 A | +-1 mV | +0.0013 mV | ss_cold | model and extracted core | model |
