@@ -54,5 +54,6 @@ records: deps layout model
 plots: deps layout layout-plots
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	rm -rf build/plots
-	signoff sim signoff/railsense.toml transfer step ramp buffer_ac loop_ac --samples 0 -j 3 --out build/plots
+	# A missed row only marks the exit status here; plots.py stops on any run that is missing
+	signoff sim signoff/railsense.toml transfer step ramp buffer_ac loop_ac psrr_ac --samples 0 -j 3 --out build/plots || true
 	python3 benches/plots.py build/plots

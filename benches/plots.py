@@ -274,6 +274,29 @@ def plot_phase_margin(run):
     return "plot_phase_margin.png", render(fig, run, netlists(everything))
 
 
+def plot_supply_rejection(run):
+    say("supply rejection at tt, ss_cold, ff_hot, 0.44 and 2.2 A")
+    folders = [run_folder(run, "psrr_ac", corner) for corner in CORNERS]
+    fig, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]), sharey=True)
+
+    # Plot OUT per volt of ripple, one panel a supply
+    for ax, supply, name in zip(axes, ("vdd", "rail"), ("VDD", "the rail (RSP and RSN together)")):
+        for corner, folder in zip(CORNERS, folders):
+            for load, style in (("0.44", "-"), ("2.2", "--")):
+                frequency, out = read_table(os.path.join(folder, f"psrr_{supply}_{load}"), ["frequency", "out_mag"])
+                label = f"{conditions(folder, corner)}, {load} A" if supply == "vdd" else None
+                ax.semilogx(frequency, 20 * np.log10(out), style, color=COLOURS[corner], lw=1, label=label)
+        ax.axhline(20 * np.log10(0.05), color="0.5", lw=0.8, ls=":")
+        ax.set_xlabel("ripple frequency (Hz)")
+        ax.set_title(f"ripple on {name}", fontsize=8)
+        ax.grid(True, which="both", lw=0.4, alpha=0.5)
+    axes[0].set_ylabel("OUT per volt of ripple (dB)")
+    axes[0].legend(fontsize=6, loc="upper left")
+    fig.suptitle(f"signoff sim {CONFIG} psrr_ac, {kind(folders)}; dotted: 5 mV p-p for 100 mV p-p", fontsize=8)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    return "plot_supply_rejection.png", render(fig, run, netlists(folders))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from a signoff sim run")
     parser.add_argument("run", help="the folder given to signoff sim --out")
@@ -284,7 +307,8 @@ def main():
     os.makedirs(args.out, exist_ok=True)
 
     # Draw every curve before writing any
-    images = [plot(args.run) for plot in (plot_transfer, plot_step, plot_startup, plot_phase_margin)]
+    images = [plot(args.run) for plot in (plot_transfer, plot_step, plot_startup, plot_phase_margin,
+                                      plot_supply_rejection)]
     for name, data in images:
         if len(data) > MAX_BYTES:
             fail(f"{name} would be {len(data)} bytes, over {MAX_BYTES}")

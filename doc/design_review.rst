@@ -272,12 +272,18 @@ ss_cold and ff_hot. DR22, DR23, DR25, DR26 and DR27 belong to later steps and st
        its sampling rate to DC.
      - Fails the supply rows
      - Supply rejection rows in both modes; buffer and output mirror designed for them.
-     - Open: the step "The output against a real ADC and real supplies" (psrr_ac, ripple).
+     - Open in part. Continuous mode has the rows (ripple, with psrr_ac for the curves). On VDD,
+       100 kHz is met at every corner (4.88 mV p-p worst, ss_cold) and 1 MHz at tt and ff_hot
+       (2.88 and 3.30 mV); at ss_cold 1 MHz reads 13.6 mV and stands pending with three attempts
+       (signoff run). The buffer's share fell from about 30 mV to under 1 mV at 1 MHz (DR29). The
+       chopped mode's rows wait for that mode.
    * - DR23
      - A sampling ADC (2 pF from 0 V for 500 ns) reads +27..33 mV at 2.2 A.
      - Fails the sampled error
      - Rows on the sampled error with a 500 ns window, from 0 V and from 1.8 V.
-     - Open: the same step (adc_kick).
+     - Closed: the sample is within 0.044 mV at 0.44, 1.1 and 2.2 A from either start at every
+       corner (kick_up, kick_down, signoff run); the window for 1 LSB is 0.15..0.32 us and is in
+       the datasheet.
    * - DR24
      - With ``core`` listed, loop_ac and the model's block runs would lose their extracted parts.
      - Blinds two rows
@@ -297,13 +303,22 @@ ss_cold and ff_hot. DR22, DR23, DR25, DR26 and DR27 belong to later steps and st
      - Fails the supply rows
      - Rows at 0.44 and 2.2 A; Va's capacitance capped and the well stand-in matched to the drawn
        well; the mirror mended at its source.
-     - Open: the step "The output against a real ADC and real supplies".
+     - Open in part. The rows run at 0.44 and 2.2 A (ripple) with curves at three loads (psrr_ac).
+       The mirror's coupling was mended at its source (X1's cap to VDD, cascodes in two fingers, a
+       cap on P2, VCASP held to VDD), with no pole at VLOAD. The rail estimate did not hold: 50 fF
+       more on Va moves the rail figure by under 1 %, and the stand-in diode adds 0.16..0.22 pF
+       (31..43 % of the extracted well's 0.51 pF, not twice it), which moves it by 3 %. The rail's
+       path is HP1/HP4's drain modulation (DR30), and ripple_rail_100k (13.7 mV), ripple_rail_1m
+       (5.96 mV) and shift_rail_1m (0.106 mV) stand pending.
    * - DR27
      - A reservoir cannot answer the ADC's kick; only bandwidth can.
      - Fails the sampled error
      - Buffer budgets: closed-loop pole at least 2.3 MHz, sourcing at least 30 uA, phase margin at
        0.3, 2 and 2.3 pF.
-     - Open: the same step (adc_kick, buffer_ac at three loads).
+     - Closed: closed-loop pole 2.73, 2.97 and 3.01 MHz at 0.3, 2 and 2.3 pF worst (ss_cold, 125 C),
+       phase margin 69.9, 65.2 and 64.4 deg worst (ff_hot, 125 C), MP6 at about 60 uA (buffer_ac,
+       schematic, signoff run). The open-loop gain fell to 70.2 dB against its 80 dB budget
+       (buffer_a0, pending with three attempts).
    * - DR28
      - rc extraction would count the typed routes twice; if it fails, typed resistors cannot sit in
        core.spice or above it.
@@ -315,3 +330,45 @@ ss_cold and ff_hot. DR22, DR23, DR25, DR26 and DR27 belong to later steps and st
        are in no channel run: their gain effect, -0.002 and -0.004 % for the leaves (rarray and sense
        runs) and under 0.01 % with the stacks, is held by the paths_gain rows. The crash stands as a
        ``tool:`` row in signoff/pending.
+
+Findings while closing the supply and ADC rows
+----------------------------------------------
+
+These came from the runs of the step "The output against a real ADC and real supplies", not from a
+review. No port, bias line or block was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - DR29
+     - The buffer pair's n-well at VDD couples VDD ripple into both gates through their gate-to-well
+       capacitance; FB's divider (630 kOhm) held its share far less than INP's 25 kOhm source, which
+       gave 12 mV p-p at OUT for 100 mV p-p at 100 kHz. Moving the well to the source instead cost
+       0.2 V of VSG and the input range at ff_hot.
+     - Fails the supply rows
+     - R_F || R_G matched to R_L (25 kOhm), so the coupled ripple is common mode; the well stays at
+       VDD.
+     - Closed: ripple_vdd_100k 0.94 mV at tt; the planted fault buffer_divider_old_units reads
+       12.3 mV and is caught (signoff run).
+   * - DR30
+     - HN1 and HN4 run in triode (47 mV), so HP1 and HP4 take the whole rail drop, up to 8 V. Rail
+       ripple modulates their drain current, and above the loop's bandwidth I4 carries it to OUT:
+       13.7 mV p-p at 100 kHz (ff_hot, 2.2 A). D3's coupling to the dp1 and dp4 buses (60 fF)
+       added to it.
+     - Fails the supply rows
+     - D3 shielded from the dp1 bus. Cascodes under HP1 and HP4 with a bias from RSP, which an AC
+       run with ideal cascodes shows worth 7.7 times, change the architecture and need their
+       review first.
+     - Open: ripple_rail_100k, ripple_rail_1m and shift_rail_1m pending with three attempts.
+   * - DR31
+     - With MP6 2.5 times wider, VBP's fall as IBIAS arrives couples through its gate overlap into
+       OUT while MN6 is still off, and OUT goes 4.5 mV below VSS: MP6 sees 1.9845 V at VDD 1.98 V.
+     - Exceeds a 01v8 rating
+     - Two diode-connected PMOS in series keep OUT up while the bias is absent.
+     - Closed: lv_vds_modes 1.9771 V (signoff run).

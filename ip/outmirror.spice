@@ -11,11 +11,13 @@ XMNId iin iin vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 p
 XMNO x1 iin vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * NMOS cascode
 * W/L 16 for weak inversion and a low VDS(sat) at 1.62 V
-XMNC gp vcasn_lv x1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* X1 hold, 53 fF
-* X1 floats while MNO and MNC are both off in a rail ramp, and VCASN_LV's rise lifted it to
-* 1.8..2.0 V, above VDD at 1.62 V and past the rating at sf. The cap keeps it under 1 V.
-XCX1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Two fingers with the drain between them: GP's capacitance to VSS is mirrored nine times into VLOAD.
+XMNC gp vcasn_lv x1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* X1 hold, 34 fF to VDD
+* X1 floats while MNO and MNC are both off in a rail ramp, and VCASN_LV's rise lifted it past the
+* rating. The far plate is on VDD, so VDD ripple feeds MNC a current that offsets the one that GP's
+* ~30 fF to VSS draws from the PMOS diode.
+XCX1 x1 vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Cascode gate follower
 * W/L 3/4 so VSG_F matches VGS_MNC and X1 follows V(iin). Own n-well at its source, no body effect.
@@ -38,16 +40,28 @@ XMPO9 p2 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.5
 * PMOS cascodes at VCASP, one a unit
 * 128 um2 each, as their VSG mismatch sets the slope error
 * (0.34 % sigma in the 60-sample block run at tt, schematic)
-XMPCI  gp    vcasp p1 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO1 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO2 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO3 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO4 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO5 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO6 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO7 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO8 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPCO9 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Two fingers with the drain between them halve the drain area on VLOAD, whose n-well is VDD.
+* MPCI is drawn the same way, so that its VSG still matches.
+XMPCI  gp    vcasp p1 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO1 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO2 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO3 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO4 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO5 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO6 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO7 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO8 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPCO9 vload vcasp p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+
+* P2 to VSS, 75 fF
+* The nine cascodes couple about as much from VCASP (gate overlap) and their n-well (drains) into
+* VLOAD. The same capacitance on P2 takes that current back out of the units' output.
+XCP2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* VCASP to VDD, 1.8 pF
+* VCASP comes from a 1 uA diode. Without this cap it lagged VDD at 1 MHz, and the units, whose VSD is
+* only 0.13..0.23 V, turned the lag into output current.
+XCVP vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire load estimate: GP runs along the ten PMOS unit gates and to MNC's drain (~150 um of met1)
 Cw_gp gp vss 15f

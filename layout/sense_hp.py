@@ -3,7 +3,7 @@
 from units import (
     HV_NWELL_OVER_TAP, HV_RING, HV_TAP_TO_DEVICE, HV_TAP_TO_TAP, LICON, LICON_CUT, LOCAL, Leaf,
     MCON, MCON_CUT, METAL1, METAL2, METAL3, NPLUS, NWELL, POLY, POLY_OVERHANG, TAP, THICK_OXIDE,
-    THICK_OXIDE_MARGIN, fill_block, metal1_to_metal2, metal2_to_metal3, mos_row, tap_ring
+    THICK_OXIDE_MARGIN, METAL1_SPACE, fill_block, metal1_to_metal2, metal2_to_metal3, mos_row, tap_ring
 )
 
 
@@ -12,6 +12,8 @@ SENSE_HP_UPPER = ["dp1", "va", "dp4", "va", "dp1"]
 SENSE_HP_LOWER = ["dp4", "va", "dp1", "va", "dp4"]
 SENSE_HP_WIDTH = 21.0
 SENSE_HP_LENGTH = 20.0
+DP1_BUS = (16.0, 20.0)
+SHIELD_FINGER = 2.9
 
 
 def sense_hp():
@@ -30,15 +32,36 @@ def sense_hp():
             leaf.terminal(f"HP.{net}", METAL1, centre - 0.2, y + 0.02, centre + 0.2, y + width - 0.02)
     right = lower["diffusion"][2]
 
+    # Shield each gate under the dp1 bus with metal1 from its va strip
+    # The dp1 bus crossed the gates on metal2 with 28 fF to D3, and the loop turned the rail's ripple
+    # through it into output ripple (DR30). The dp4 bus stays unshielded: a shield there moves its
+    # coupling onto Va, where it reaches I4 directly and costs more at 1 MHz than it saves at 100 kHz.
+    # Each shield is two fingers under 3 um, so the va strip it hangs on stays narrow metal.
+    shields = []
+    for row in (lower, upper):
+        y = row["diffusion"][1]
+        strips = row["strips"]
+        for k in range(len(row["channels"])):
+            (left_centre, left_net), (right_centre, _) = strips[k], strips[k + 1]
+            if left_net == "va":
+                x0, x1 = left_centre + 0.2, right_centre - 0.2 - METAL1_SPACE
+            else:
+                x0, x1 = left_centre + 0.2 + METAL1_SPACE, right_centre - 0.2
+            fingers = []
+            for bottom in (y + DP1_BUS[0] - 1.0, y + DP1_BUS[0] + SHIELD_FINGER + METAL1_SPACE - 1.0):
+                fingers.append(leaf.box(METAL1, x0, bottom, x1, bottom + SHIELD_FINGER))
+            shields.append(fingers)
+
     # Name each gate for the device whose drain is beside it, a to d from the lower row up
     counts = {"dp1": 0, "dp4": 0}
-    for row in (lower, upper):
+    for row, first in ((lower, 0), (upper, len(lower["channels"]))):
         nets = [net for _, net in row["strips"]]
         for k, channel in enumerate(row["channels"]):
             drain = "dp1" if "dp1" in nets[k:k + 2] else "dp4"
             name = f"XHP{drain[2]}{'abcd'[counts[drain]]}"
             counts[drain] += 1
-            leaf.unit(name, POLY, channel, [row["bars"][k], row["bars"][k + 1], row["gate_bus"]])
+            own = [row["bars"][k], row["bars"][k + 1], row["gate_bus"], *shields[first + k]]
+            leaf.unit(name, POLY, channel, own)
 
     # n-tap ring at va around both rows
     # The d3 line keeps 0.28 um from the 4 um source and drain buses (wide metal2 spacing).
@@ -79,7 +102,7 @@ def sense_hp():
                  "va": (right - 5.0, right - 1.5)}
     for row in (lower, upper):
         y = row["diffusion"][1]
-        levels = {"dp4": (y + 1.0, y + 5.0), "va": (y + 8.5, y + 12.5), "dp1": (y + 16.0, y + 20.0)}
+        levels = {"dp4": (y + 1.0, y + 5.0), "va": (y + 8.5, y + 12.5), "dp1": (y + DP1_BUS[0], y + DP1_BUS[1])}
         for net, (low, high) in levels.items():
             leaf.box(METAL2, 0.0, low, right, high)
             for centre, strip_net in row["strips"]:

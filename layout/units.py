@@ -49,6 +49,7 @@ LABELS = {LOCAL: (67, 5), METAL1: (68, 5), METAL2: (69, 5), METAL3: (70, 5), MET
 # Cuts: size, space and the metal's inset around them
 LICON_CUT = (0.17, 0.17)
 MCON_CUT = (0.17, 0.19)
+METAL1_SPACE = 0.14
 VIA1_CUT = (0.15, 0.17)
 VIA2_CUT = (0.20, 0.20)
 VIA3_CUT = (0.20, 0.20)

@@ -32,50 +32,58 @@ plan alone, and signoff/sense.toml and signoff/rarray.toml the stage and the arr
 
 | figure | limit | worst (where) | run | view |
 |---|---|---|---|---|
-| worst error, 0.44..2.2 A | 2.0 % FS (tt), 3.0 % FS | 0.292 % FS (ss_cold), 0.057 % FS at tt | transfer | extracted core |
-| gain error | +-2 % | -0.464 % (ss_cold) | transfer | extracted core |
-| nonlinearity | 0.5 % FS | 0.063 % FS (ss_cold) | transfer | extracted core |
-| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.82 mV (tt) | transfer | extracted core |
+| worst error, 0.44..2.2 A | 2.0 % FS (tt), 3.0 % FS | 0.329 % FS (ss_cold), 0.029 % FS at tt | transfer | extracted core |
+| gain error | +-2 % | -0.481 % (ss_cold) | transfer | extracted core |
+| nonlinearity | 0.5 % FS | 0.062 % FS (ss_cold) | transfer | extracted core |
+| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.84 mV (tt) | transfer | extracted core |
 | line change 4.5 -> 9 V at 1.1 A | 11 mV | 1.29 mV (ff_hot) | railsweep | extracted core |
 | largest HV Vgs / Vds, rail sweep | 5.0 / 10.0 V | 1.97 / 8.24 V | railsweep | extracted core |
 | largest HV Vgs / Vds, 1 us rail ramp | 5.0 / 10.0 V | 1.98 / 8.92 V | ramp | extracted core |
-| start-up after the ramp | 25 us | 21.4 us (ss_cold, 125 C) | ramp | extracted core |
-| settling 0.44 -> 2.2 A | 10 us | 9.08 us (ss_cold, 125 C) | step | extracted core |
-| power, 9 V rail, 1.1 A | 1.0 mW | 0.200 mW (tt) | power | extracted core |
-| buffer phase margin | 60 deg | 65.8 deg (ff_hot, 125 C) | buffer_ac | schematic |
-| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg | 71.3 deg (ff_hot, -40 C) | loop_ac | extracted core |
+| start-up after the ramp | 25 us | 21.2 us (ss_cold, 125 C) | ramp | extracted core |
+| settling 0.44 -> 2.2 A | 10 us | 8.91 us (ss_cold, 125 C) | step | extracted core |
+| power, 9 V rail, 1.1 A | 1.0 mW | 0.273 mW (tt) | power | extracted core |
+| buffer phase margin | 60 deg | 65.2 deg (ff_hot, 125 C) | buffer_ac | schematic |
+| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg | 71.2 deg (ff_hot, -40 C) | loop_ac | extracted core |
 | sense stage alone, gain (sense_gain) | +-2 % | +0.078 % (ff_hot) | sense_dc | extracted |
-| the core alone, voltage across R_L per ampere (core_gain) | +-2 % | -0.443 % (ss_cold) | core_dc | core extracted as one cell |
+| the core alone, voltage across R_L per ampere (core_gain) | +-2 % | -0.442 % (ss_cold) | core_dc | core extracted as one cell |
 | array alone, R_L / R_K (rarray_ratio) | +-2 % | -0.002 % (ss_cold) | rarray_dc | extracted |
-| model against the channel, gain at 1.1 A (model_gain) | +-0.5 % | -0.098 % (ff_hot) | model | model, fitted from extracted core blocks |
+| model against the channel, gain at 1.1 A (model_gain) | +-0.5 % | -0.049 % (ff_hot) | model | model, fitted from extracted core blocks |
 
 Project rows (not locked):
 
 | figure | limit | worst (where) | run | view |
 |---|---|---|---|---|
-| largest 01v8 Vgs / Vds, sweep, ramp, overload, modes | 1.98 / 1.98 V | 1.80 / 1.977 V | railsweep, ramp, overload, modes | extracted core |
-| largest 01v8 Vds at VDD 1.98 V and -40 C, overload / ramp | 1.98 V | 1.944 / 1.977 V | overload, ramp | extracted core |
-| overload Vgs / Vds, recovery | 5.0 / 10.0 V, 20 us | 2.79 / 8.05 V, 10.7 us | overload | extracted core |
-| down step 2.2 -> 0.44 A | 20 us | 19.2 us (ss_cold, 125 C) | step | extracted core |
-| gain spread, 3 sigma of 30 samples | 1.4 % | 1.105 % (tt) | transfer | extracted core |
-| start-up with VDD after the rail | 25 us | 55.4 us (ff_hot), not met | modes | extracted core |
-| output at zero current | 50 mV | 35.7 mV (tt) | modes | extracted core |
-| zero-current peak-to-peak | 11 mV | 38.0 mV (ff_hot), not met | modes | extracted core |
+| largest 01v8 Vgs / Vds, sweep, ramp, overload, modes | 1.98 / 1.98 V | 1.88 / 1.977 V | railsweep, ramp, overload, modes | extracted core |
+| largest 01v8 Vds at VDD 1.98 V and -40 C, overload / ramp | 1.98 V | 1.957 / 1.976 V | overload, ramp | extracted core |
+| overload Vgs / Vds, recovery | 5.0 / 10.0 V, 20 us | 2.79 / 8.05 V, 10.3 us | overload | extracted core |
+| down step 2.2 -> 0.44 A | 20 us | 19.1 us (ss_cold, 125 C) | step | extracted core |
+| gain spread, 3 sigma of 30 samples | 1.4 % | 1.007 % (tt) | transfer | extracted core |
+| start-up with VDD after the rail | 25 us | 56.4 us (ff_hot), not met | modes | extracted core |
+| output at zero current | 50 mV | 36.8 mV (tt) | modes | extracted core |
+| zero-current peak-to-peak | 11 mV | 41.5 mV (ff_hot), not met | modes | extracted core |
 | R_L / R_K budget, its sigma over 30 samples | 0.1 %, 0.2 % | -0.002 %, 0.153 % | rarray_dc | extracted |
 | R_L's foot, drawn path (foot_ohm) | 2.5 Ohm | 1.10 Ohm | paths | drawn geometry |
 | current paths that need li1 or a tap, rarray / sense_core / sense_hp | 0 | 0 / 0 / 0 | paths | drawn geometry |
 | gain change of the paths inside the leaves, rarray / sense_core | +-0.05 % | -0.002 / -0.004 % | paths | drawn geometry |
 | metal over matched devices, largest difference in a set: HP2/HP3, MN1:MN2:MN3, HP1/HP4, R_K/R_L | 1 % | 0.18, 0.13, 0.63, 0.15 % | cover | drawn geometry |
 | the floor plan's own metal over any gate or resistor body, core / core_open | 0 um2 | 0 / 0 um2 | cover | drawn geometry |
-| the model's own gain against 0.5 V/A (model_own_gain) | +-2 % | -0.390 % (ss_cold) | model | model, fitted from extracted core blocks |
-| model against the channel, output at 1.1 A (model_out) | +-1 mV | -0.033 mV (ss_cold) | model | model and extracted core |
-| model against the channel, line change 4.5 -> 9 V (model_line) | +-1 mV | +0.0013 mV (ss_cold) | model | model and extracted core |
-| model against the channel, bow over nine currents (model_bow) | 0.05 % FS | 0.029 % FS (ff_hot) | model | model and extracted core |
+| the model's own gain against 0.5 V/A (model_own_gain) | +-2 % | -0.408 % (ss_cold) | model | model, fitted from extracted core blocks |
+| model against the channel, output at 1.1 A (model_out) | +-1 mV | -0.034 mV (ss_cold) | model | model and extracted core |
+| model against the channel, line change 4.5 -> 9 V (model_line) | +-1 mV | +0.0014 mV (ss_cold) | model | model and extracted core |
+| model against the channel, bow over nine currents (model_bow) | 0.05 % FS | 0.022 % FS (ff_hot) | model | model and extracted core |
+| the ADC's sample after a 500 ns window, from 0 V / from 1.8 V (kick_up, kick_down) | +-1 mV | -0.044 / -0.013 mV (ss_cold) | adc_kick | extracted core |
+| OUT ripple for 100 mV p-p on VDD, 100 kHz / 1 MHz | 5 mV p-p | 4.88 / 13.6 mV (ss_cold), 1 MHz not met | ripple | extracted core |
+| OUT ripple for 100 mV p-p on the rail, 100 kHz / 1 MHz | 5 mV p-p | 13.7 (ff_hot) / 5.96 mV (ss_cold), not met | ripple | extracted core |
+| mean OUT shift under that ripple, VDD / rail | +-0.1 mV | +0.029 / +0.106 mV, rail not met | ripple | extracted core |
+| buffer phase margin at 0.3 / 2.3 pF | 60 deg | 69.9 / 64.4 deg (ff_hot, 125 C) | buffer_ac | schematic |
+| buffer closed-loop pole at 0.3 / 2 / 2.3 pF | 2.3 MHz | 2.73 / 2.97 / 3.01 MHz (ss_cold, 125 C) | buffer_ac | schematic |
+| buffer open-loop gain | 80 dB | 70.2 dB (ff_hot, 125 C), not met | buffer_ac | schematic |
 
 The mismatch rows draw a fixed seed for each device in netlist order, so a netlist with other
 devices draws differently. The gain spread read 1.466 % before the buffer's output clamp, the split
-start-up feed and the output mirror's hold capacitor were added, 1.139 % after, and 1.105 % with the
-core extracted as one cell (the offset 2.50 and then 2.82 mV). A 30-sample estimate of a sigma is
+start-up feed and the output mirror's hold capacitor were added, 1.139 % after, 1.105 % with the
+core extracted as one cell and 1.007 % with the faster buffer (the offset 2.50, 2.82 and then
+2.84 mV). A 30-sample estimate of a sigma is
 itself uncertain by about 13 % (one sigma), so the gain spread row is met but not by a wide margin.
 
 ## Commands
@@ -98,8 +106,14 @@ signoff/sense.toml and signoff/rarray.toml read SIGNOFF PASS (zero DRC errors in
 deck and in Magic's full rules, LVS match, their rows met on the extracted netlists, their planted
 faults caught). signoff/railsense.toml reads SIGNOFF OPEN, and these items are open:
 
-- start-up with VDD after the rail, 55.4 us against 25 us
-- the peak-to-peak output at zero current, 38.0 mV against 11 mV
+- start-up with VDD after the rail, 56.4 us against 25 us
+- the peak-to-peak output at zero current, 41.5 mV against 11 mV
+- OUT ripple for 100 mV p-p on the rail, 13.7 mV p-p at 100 kHz and 5.96 mV at 1 MHz against 5 mV,
+  and its mean shift at 1 MHz, 0.106 mV against 0.1 mV; the run points to cascodes under HP1 and
+  HP4, a change to the architecture
+- OUT ripple for 100 mV p-p on VDD at 1 MHz at ss_cold, 13.6 mV p-p against 5 mV, where the output
+  mirror's cascode has no room
+- the buffer's open-loop gain, 70.2 dB against its 80 dB budget
 - the planted fault hp3_source_on_va, a listed miss in the channel that LVS catches in
   signoff/sense.toml
 - the planted layout fault foot_on_li1, a listed miss in the channel (the extraction holds no

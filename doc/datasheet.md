@@ -58,18 +58,19 @@ in parentheses.
 | bench and condition | HV \|Vgs\| | HV \|Vds\| | 01v8 \|Vgs\| | 01v8 \|Vds\| |
 |---|---|---|---|---|
 | railsweep, rail 4.5 -> 9 V at 1.1 A | 1.97 V (ss_cold) | 8.24 V (ff_hot) | 1.38 V (ss_cold) | 1.919 V (ff_hot) |
-| ramp, rail 0 -> 9 V in 1 us, 0.44 and 2.2 A | 1.98 V (ff_hot) | 8.92 V (ss_cold) | 1.45 V (ss_cold) | 1.961 V (ff_hot) |
-| ramp at VDD 1.98 V and -40 C | | | | 1.977 V (ss_cold) |
-| overload, 9 V, 4.4 A then 10 A, back to 2.2 A | 2.79 V (ff_hot) | 8.05 V (tt) | 1.44 V (ss_cold) | 1.922 V (ff_hot) |
-| overload at VDD 1.98 V and -40 C | | | | 1.944 V (tt) |
-| modes, VDD after the rail, 0.2 A reversed | no row | no row | 1.80 V (ff_hot) | 1.977 V (ff_hot) |
+| ramp, rail 0 -> 9 V in 1 us, 0.44 and 2.2 A | 1.98 V (ff_hot) | 8.92 V (ss_cold) | 1.41 V (ss_cold) | 1.956 V (ff_hot) |
+| ramp at VDD 1.98 V and -40 C | | | | 1.976 V (ss_cold) |
+| overload, 9 V, 4.4 A then 10 A, back to 2.2 A | 2.79 V (ff_hot) | 8.05 V (tt) | 1.42 V (ss_cold) | 1.922 V (ff_hot) |
+| overload at VDD 1.98 V and -40 C | | | | 1.957 V (ss_cold) |
+| modes, VDD after the rail, 0.2 A reversed | no row | no row | 1.88 V (ff_hot) | 1.977 V (ff_hot) |
 | limit | 5.0 V | 10.0 V | 1.98 V | 1.98 V |
 
 The largest 01v8 |Vds| is within 3 mV of its limit where VDD is 1.98 V (the PMOS output source MP6
-with OUT at rest near 0 V, and the mirror drains in modes), so you must not run VDD above 1.98 V.
+with OUT near 0 V at power-up, held there by the buffer's keeper), so you must not run VDD above
+1.98 V.
 The ramp and overload benches take a 10 ns largest step, fine enough for the fast edges of the
 internal nodes. After the 10 A overload the output is back within 1 % FS of its 2.2 A value in
-10.7 us (ff_hot, limit 20 us).
+10.3 us (ff_hot, limit 20 us).
 
 ## Electrical characteristics
 
@@ -91,41 +92,42 @@ The specification's rows:
 
 | parameter | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| worst error, 0.44..2.2 A | 2.0 % FS | 0.057 % FS | tt | extracted core | transfer |
-| worst error, 0.44..2.2 A | 3.0 % FS | 0.292 % FS | ss_cold | extracted core | transfer |
-| gain error against 0.5 V/A | +-2 % | -0.464 % | ss_cold | extracted core | transfer |
-| nonlinearity | 0.5 % FS | 0.063 % FS | ss_cold | extracted core | transfer |
-| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.82 mV | tt | extracted core | transfer |
+| worst error, 0.44..2.2 A | 2.0 % FS | 0.029 % FS | tt | extracted core | transfer |
+| worst error, 0.44..2.2 A | 3.0 % FS | 0.329 % FS | ss_cold | extracted core | transfer |
+| gain error against 0.5 V/A | +-2 % | -0.481 % | ss_cold | extracted core | transfer |
+| nonlinearity | 0.5 % FS | 0.062 % FS | ss_cold | extracted core | transfer |
+| offset at the shunt, 3 sigma of 30 samples | 4.5 mV | 2.84 mV | tt | extracted core | transfer |
 | line, rail 4.5 -> 9 V at 1.1 A | 11 mV | 1.29 mV | ff_hot | extracted core | railsweep |
-| settling to 1 % of the step, 0.44 -> 2.2 A | 10 us | 9.08 us | ss_cold, 125 C | extracted core | step |
-| start-up after the 1 us rail ramp | 25 us | 21.4 us | ss_cold, 125 C | extracted core | ramp |
-| power from rail and VDD, 9 V, 1.1 A | 1.0 mW | 0.200 mW | tt | extracted core | power |
-| buffer phase margin, 2 pF | 60 deg min | 65.8 deg | ff_hot, 125 C | schematic | buffer_ac |
-| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg min | 71.3 deg | ff_hot, -40 C | extracted core | loop_ac |
+| settling to 1 % of the step, 0.44 -> 2.2 A | 10 us | 8.91 us | ss_cold, 125 C | extracted core | step |
+| start-up after the 1 us rail ramp | 25 us | 21.2 us | ss_cold, 125 C | extracted core | ramp |
+| power from rail and VDD, 9 V, 1.1 A | 1.0 mW | 0.273 mW | tt | extracted core | power |
+| buffer phase margin, 2 pF | 60 deg min | 65.2 deg | ff_hot, 125 C | schematic | buffer_ac |
+| Va=Vb loop phase margin, 0.44 and 2.2 A | 45 deg min | 71.2 deg | ff_hot, -40 C | extracted core | loop_ac |
 | sense stage alone, I4 against (4/9) I_RK | +-2 % | +0.078 % | ff_hot | extracted | sense_dc |
-| core alone, voltage across R_L per ampere against 0.25 V/A | +-2 % | -0.443 % | ss_cold | core extracted as one cell | core_dc |
+| core alone, voltage across R_L per ampere against 0.25 V/A | +-2 % | -0.442 % | ss_cold | core extracted as one cell | core_dc |
 | array alone, R_L/R_K against 10 | +-2 % | -0.002 % | ss_cold | extracted | rarray_dc |
-| model against the channel, gain at 1.1 A | +-0.5 % | -0.098 % | ff_hot | model, fitted from extracted core blocks | model |
-| offset, stretch | 2.0 mV | 2.82 mV, missed | tt | extracted core | transfer |
-| nonlinearity, stretch | 0.2 % FS | 0.063 % FS | ss_cold | extracted core | transfer |
+| model against the channel, gain at 1.1 A | +-0.5 % | -0.049 % | ff_hot | model, fitted from extracted core blocks | model |
+| offset, stretch | 2.0 mV | 2.84 mV, missed | tt | extracted core | transfer |
+| nonlinearity, stretch | 0.2 % FS | 0.062 % FS | ss_cold | extracted core | transfer |
 
-The stretch rows are printed and gate nothing. The offset of 2.82 mV at the shunt equals 113 mA
-of load current, or 56 mV at OUT. The mismatch rows draw a fixed seed for each device in netlist
+The stretch rows are printed and gate nothing. The offset of 2.84 mV at the shunt equals 114 mA
+of load current, or 57 mV at OUT. The mismatch rows draw a fixed seed for each device in netlist
 order, so a netlist with other devices draws differently: the same seeds gave 2.75 mV before the
 buffer's clamp, the split start-up feed and the mirror's hold capacitor were added, 2.50 mV after,
-and 2.82 mV with the core extracted as one cell. The core_dc bench feeds R_L through the channel's
+2.82 mV with the core extracted as one cell, and 2.84 mV with the faster buffer and the mirror's
+ripple repairs. The core_dc bench feeds R_L through the channel's
 own output mirror (schematic), so core_gain includes the mirror's error.
 
 The project's own rows:
 
 | parameter | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| settling, down step 2.2 -> 0.44 A | 20 us | 19.2 us | ss_cold, 125 C | extracted core | step |
-| gain spread, 3 sigma of 30 samples | 1.4 % | 1.105 % | tt | extracted core | transfer |
-| overload recovery, 10 A -> 2.2 A | 20 us | 10.7 us | ff_hot | extracted core | overload |
-| start-up with VDD after the rail | 25 us | 55.4 us, not met | ff_hot | extracted core | modes |
-| output at zero current, after 0.2 A reversed | 50 mV | 35.7 mV | tt | extracted core | modes |
-| peak-to-peak output at zero current | 11 mV | 38.0 mV, not met | ff_hot | extracted core | modes |
+| settling, down step 2.2 -> 0.44 A | 20 us | 19.1 us | ss_cold, 125 C | extracted core | step |
+| gain spread, 3 sigma of 30 samples | 1.4 % | 1.007 % | tt | extracted core | transfer |
+| overload recovery, 10 A -> 2.2 A | 20 us | 10.3 us | ff_hot | extracted core | overload |
+| start-up with VDD after the rail | 25 us | 56.4 us, not met | ff_hot | extracted core | modes |
+| output at zero current, after 0.2 A reversed | 50 mV | 36.8 mV | tt | extracted core | modes |
+| peak-to-peak output at zero current | 11 mV | 41.5 mV, not met | ff_hot | extracted core | modes |
 | R_L/R_K against 10 | +-0.1 % | -0.002 % | ss_cold | extracted | rarray_dc |
 | R_L/R_K sigma of 30 samples | 0.2 % | 0.153 % | tt | extracted | rarray_dc |
 | R_L's foot, XRL10's head to the vlo pin | 2.5 Ohm | 1.10 Ohm | | drawn geometry | paths |
@@ -133,13 +135,27 @@ The project's own rows:
 | gain change of the paths inside the leaves, which the channel's runs do not hold (rarray, sense_core) | +-0.05 % | -0.0021 %, -0.0036 % | | drawn geometry | paths |
 | gate or body share under metal, largest difference in a set (HP2/HP3, MN1:MN2:MN3, HP1/HP4, R_K/R_L) | 1 % | 0.18 %, 0.13 %, 0.63 %, 0.15 % | | drawn geometry | cover |
 | the floor plan's own metal over any gate or resistor body (core, core_open) | 0 um2 | 0, 0 um2 | | drawn geometry | cover |
-| the model's own gain against 0.5 V/A | +-2 % | -0.390 % | ss_cold | model, fitted from extracted core blocks | model |
-| model against the channel, output at 1.1 A | +-1 mV | -0.033 mV | ss_cold | model and extracted core | model |
-| model against the channel, line change 4.5 -> 9 V at 1.1 A | +-1 mV | +0.0013 mV | ss_cold | model and extracted core | model |
-| model against the channel, bow over nine currents | 0.05 % FS | 0.029 % FS | ff_hot | model and extracted core | model |
+| the model's own gain against 0.5 V/A | +-2 % | -0.408 % | ss_cold | model, fitted from extracted core blocks | model |
+| model against the channel, output at 1.1 A | +-1 mV | -0.034 mV | ss_cold | model and extracted core | model |
+| model against the channel, line change 4.5 -> 9 V at 1.1 A | +-1 mV | +0.0014 mV | ss_cold | model and extracted core | model |
+| model against the channel, bow over nine currents | 0.05 % FS | 0.022 % FS | ff_hot | model and extracted core | model |
+| ADC's sample after a 500 ns window, from 0 V, largest of 0.44, 1.1, 2.2 A | +-1 mV | -0.044 mV | ss_cold | extracted core | adc_kick |
+| the same, from 1.8 V | +-1 mV | -0.013 mV | ss_cold | extracted core | adc_kick |
+| OUT ripple, 100 mV p-p on VDD at 100 kHz, 0.44 and 2.2 A | 5 mV p-p | 4.88 mV p-p | ss_cold | extracted core | ripple |
+| OUT ripple, 100 mV p-p on VDD at 1 MHz | 5 mV p-p | 13.6 mV p-p, not met | ss_cold | extracted core | ripple |
+| OUT ripple, 100 mV p-p on the rail at 100 kHz | 5 mV p-p | 13.7 mV p-p, not met | ff_hot | extracted core | ripple |
+| OUT ripple, 100 mV p-p on the rail at 1 MHz | 5 mV p-p | 5.96 mV p-p, not met | ss_cold | extracted core | ripple |
+| mean OUT shift under that ripple, VDD at 100 kHz and 1 MHz | +-0.1 mV | -0.024, +0.029 mV | ss_cold | extracted core | ripple |
+| mean OUT shift, the rail at 100 kHz and 1 MHz | +-0.1 mV | -0.033 mV, +0.106 mV not met | ff_hot | extracted core | ripple |
+| buffer phase margin, 0.3 pF and 2.3 pF | 60 deg min | 69.9, 64.4 deg | ff_hot, 125 C | schematic | buffer_ac |
+| buffer closed-loop pole, 0.3, 2 and 2.3 pF | 2.3 MHz min | 2.73, 2.97, 3.01 MHz | ss_cold, 125 C | schematic | buffer_ac |
+| buffer open-loop gain | 80 dB min | 70.2 dB, not met | ff_hot, 125 C | schematic | buffer_ac |
 
-The stress rows are in Absolute maximum ratings. The power bench also reads 57.0 uA from VDD at
-2.2 A (tt, extracted core). The gain spread read 1.466 % and 1.139 % on the earlier draws described above,
+The ripple and kick rows have goals of 1 mV p-p and 0.44 mV (1 LSB of 12 bits on 1.8 V) as stretch
+rows. The kick rows meet theirs at every corner, and the ripple rows meet theirs only for VDD at
+100 kHz at tt. The stress rows are in Absolute maximum ratings. The power bench also reads 85.4 uA from VDD at
+1.1 A and 97.1 uA at 2.2 A (tt, extracted core), of which the buffer's output stage takes about 60 uA
+so that it can source the ADC's charge. The gain spread read 1.466 %, 1.139 % and 1.105 % on the earlier draws described above,
 and a 30-sample estimate of a sigma is itself uncertain by about 13 %, so the row is met but not
 by a wide margin. The paths rows come from `make paths`'s solver on the drawn geometry at the kit's
 typical sheet values (signoff runs of the rarray and sense configurations). The cover row counts the
@@ -148,7 +164,8 @@ metal over each matched unit's gate or body other than its own strips, heads and
 
 ## Typical curves
 
-`make plots` draws the first four from a `signoff sim` run of the named benches.
+`make plots` draws the first four, and the supply rejection curves, from a `signoff sim` run of the
+named benches.
 
 ![Transfer error](plot_transfer_error.png)
 
@@ -212,8 +229,15 @@ By design, over 0.44..2.2 A the shunt drops 11..55 mV, R_K at its tt value carri
 I4 is 2.0..9.8 uA and VLOAD is 0.11..0.55 V. The absolute value of R_K drops out, and only
 R_L/R_K remains.
 
-A 53 fF capacitor holds the node between the 4:1 output unit and its cascode. On a rail ramp both
-are off while IIN rises, and without the capacitor the cascode bias lifted that node to 2.0 V.
+A 34 fF capacitor to VDD holds the node X1 between the 4:1 output unit and its cascode. On a rail
+ramp both are off while IIN rises, and without the capacitor the cascode bias lifted X1 to 2.0 V.
+Its far plate is on VDD so that VDD ripple feeds the cascode a current that offsets the one the
+PMOS diode's node draws through its capacitance to VSS. The cascodes are drawn as two fingers with
+the drain between them, and 75 fF from the units' common drain P2 to VSS takes back the current that
+the cascodes' gate overlap and drain junctions couple from VDD into VLOAD. VCASP is held to VDD by
+1.8 pF, because the units run at only 0.13..0.23 V across them and turn any lag of VCASP into output
+current. At ss, -40 C and 1.62 V the cascode MNC runs out of room at the top currents, and that is
+where the VDD ripple row is not met (Supply rejection).
 
 ### Replica and load array
 
@@ -233,13 +257,22 @@ no signal current reaches a pin through li1, a tap or a well.
 ### Buffer
 
 The buffer is a two-stage Miller OTA on VDD in a non-inverting gain of 2. The first stage is a
-pfet_01v8_lvt pair (MP1 on INP, MP2 on the feedback) over an NMOS mirror (MN3, MN4), with its
-n-well at VDD so that the pair stays saturated at INP = 0.11 V at ff_hot. The second stage is MN6
-with the current source MP6. A 1.8 pF MIM capacitor with a res_high_po nulling resistor sets the
-compensation. R_F and R_G are each two res_high_po units of about 0.63 MOhm, drawn as four
-separate instances of one unit. C_F across R_F cancels the pole of the feedback node, so the
-feedback factor stays 0.5 up to the crossover. MN6 is of MN3's type, so the first stage's output
-tracks its mirror over temperature and the systematic offset stays small.
+pfet_01v8_lvt pair (MP1 on INP, MP2 on the feedback) with an 8 uA tail over an NMOS mirror (MN3,
+MN4), with its n-well at VDD so that the pair stays saturated at INP = 0.11 V at ff_hot. The second
+stage is MN6 with the current source MP6, which runs at about 60 uA so that it can source the ADC's
+charge. A 0.68 pF MIM capacitor with a 10 kOhm res_high_po nulling resistor sets the compensation,
+and the closed-loop pole lies at 2.7 to 5.9 MHz over the corners and the three loads (buffer_ac,
+schematic). R_F and R_G are each two res_high_po units of about 25 kOhm, drawn as four separate
+instances of one unit. R_F || R_G then equals INP's source impedance R_L, so the VDD ripple that the
+pair's n-well couples into both gates is common mode. C_F across R_F adds phase at the crossover.
+MN6 is of MN3's type, so the first stage's output tracks its mirror over temperature and the
+systematic offset stays small. The open-loop gain is 70 to 75 dB, short of its 80 dB budget, and
+costs 0.05 to 0.06 % of gain (the loop gain at 100 Hz, buffer_ac, schematic).
+
+Two diode-connected PMOS in series from VDD keep OUT above VSS while IBIAS is absent. Without them,
+VBP's fall as IBIAS arrives coupled through MP6's gate overlap into OUT while MN6 was still off, and
+OUT went 4.5 mV below VSS, past MP6's 1.98 V rating at VDD 1.98 V. They carry almost nothing once
+OUT is up.
 
 An output clamp, MPC, feeds the first stage's output once OUT comes within about 0.1 V of VDD. In
 overload MN6 then stays on, and at recovery the first stage's tail current no longer pushes OUT
@@ -388,28 +421,80 @@ No run moves IBIAS away from 1 uA, so its tolerance is not characterized.
 
 ### Driving the ADC
 
-OUT is characterized into 2 pF. The buffer's phase margin with that load is 65.8 deg at worst
-(buffer_ac, ff_hot, 125 C, schematic). After a step from 0.44 to 2.2 A the output is within 1 % of
-the step in 9.07 us, and after the step down within 1 % in 19.2 us (step, ss_cold, 125 C,
-extracted core), so sample at least 20 us after a load change if you need full accuracy. No run
-measures the buffer's output impedance or its recovery from the charge step of a switched
-sampling capacitor. If your ADC's input is more than a fixed 2 pF, run buffer_ac and the step
-bench with its input network before you rely on these figures.
+OUT drives a sampling ADC directly. The adc_kick bench switches 2 pF onto OUT through 200 Ohm for
+500 ns every 2 us, with 0.3 pF of routing fixed on OUT, after a reset to 0 V or to 1.8 V (another
+channel's value). OUT dips when the capacitor connects and recovers within the window. The sample at the end of the window differs from OUT before sampling by at most 0.044 mV
+(ss_cold, 2.2 A, from 0 V), well inside 1 LSB of 12 bits on 1.8 V (0.44 mV). The window that you
+need for 1 LSB, from a long window at each output level (adc_kick, extracted core):
+
+| output | from 0 V | from 1.8 V |
+|---|---|---|
+| 0.22 V (0.44 A) | 0.17 us | 0.18 us |
+| 0.55 V (1.1 A) | 0.27 us | 0.24 us |
+| 1.1 V (2.2 A) | 0.32 us | 0.25 us |
+
+Each figure is the worst of tt, ss_cold and ff_hot. The buffer's phase margin is 65.2 deg with
+2 pF, 69.9 deg with 0.3 pF (the ADC disconnected) and 64.4 deg with 2.3 pF (connected), worst at
+ff_hot and 125 C (buffer_ac, schematic). After a step from 0.44 to 2.2 A the output is within 1 %
+of the step in 8.91 us, and after the step down within 1 % in 19.1 us (step, ss_cold, 125 C,
+extracted core), so sample at least 20 us after a load change if you need full accuracy. If your
+ADC's input network differs from 200 Ohm and 2 pF, run adc_kick with it before you rely on these
+figures.
+
+## Supply rejection
+
+The ripple bench puts a sine of 100 mV peak to peak on one supply at a time, after the channel has
+started, and reads OUT's peak to peak and the shift of its mean over whole periods. The rail
+ripple moves RSP and RSN together with the load current fixed. Each figure is the worse of 0.44
+and 2.2 A (ripple, extracted core):
+
+| ripple on | 100 kHz | 1 MHz | mean shift |
+|---|---|---|---|
+| VDD | 0.94..4.88 mV p-p | 2.88..13.6 mV p-p | -0.024..+0.029 mV |
+| the rail | 5.41..13.7 mV p-p | 3.95..5.96 mV p-p | -0.033..+0.106 mV |
+
+The row limit is 5 mV p-p. On VDD the figures at tt and ff_hot are 0.94..1.15 mV at 100 kHz and
+2.88..3.30 mV at 1 MHz. At ss, -40 C and 1.62 V the output mirror's cascode runs out of room at
+the top currents, its bias follows VDD, and VLOAD carries the ripple (13.6 mV at 1 MHz). On the rail
+the ripple rides on HP1 and HP4, which take the whole rail drop: the ripple modulates their drain
+current, and above the loop's bandwidth I4 carries it to the output (13.7 mV at 100 kHz, ff_hot,
+2.2 A). Cascodes under HP1 and HP4 would hold their drains to the rail. A scratch AC run of the
+extracted core with their drains held by ideal cascodes read 7.7 times less at that corner (not a
+committed bench), and this is the next change to the sense stage. The mean output moves by at most 0.106 mV, so an averaging ADC sees noise more than
+error. Filter the supplies at the IP if your rail carries more than the figures here allow.
+
+![Supply rejection](plot_supply_rejection.png)
+
+OUT per volt of ripple on VDD and on the rail, at 0.44 and 2.2 A, tt, ss_cold and ff_hot (signoff
+sim of the psrr_ac bench, extracted core). The AC analysis runs from the operating point that the
+bench first checks to be the running one. Its worst rejection over 0.44, 1.1 and 2.2 A (OUT per
+volt, negated):
+
+| ripple on | corner | 10 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|
+| VDD | tt | 54.4 dB | 40.6 dB | 30.8 dB |
+| VDD | ss_cold | 31.4 dB | 26.2 dB | 17.3 dB |
+| VDD | ff_hot | 54.5 dB | 38.8 dB | 29.6 dB |
+| the rail | tt | 35.7 dB | 23.2 dB | 27.9 dB |
+| the rail | ss_cold | 38.1 dB | 25.3 dB | 24.5 dB |
+| the rail | ff_hot | 31.1 dB | 17.2 dB | 28.1 dB |
+
+26 dB matches the ripple rows' 5 mV p-p for 100 mV p-p; the psrr rows are printed as stretch rows.
 
 ## Zero current and power-up
 
 With no load current the loop's only balance is I1 = 0, so it rests at the threshold of the kick.
 The kick turns on, I1 rises past its threshold, the kick turns off, and the output then decays
-roughly as 1/t until the kick fires again about every 40 us. OUT at zero current reads 25.0 to
-35.5 mV, worst at tt, and moves by up to 38.1 mV peak to peak at ff_hot (modes, extracted core).
+roughly as 1/t until the kick fires again about every 40 us. OUT at zero current reads 25.5 to
+36.8 mV, worst at tt, and moves by up to 41.5 mV peak to peak at ff_hot (modes, extracted core).
 A reversed current (RSN above RSP) puts the loop in the same state. Read currents below 0.44 A as
 outside the specified range.
 
 With VDD and IBIAS present before the rail ramps from 0 to 9 V in 1 us, the output settles within
-1 % FS in 12.0 to 21.4 us over the corners and both temperatures, worst at ss_cold and 125 C
+1 % FS in 11.9 to 21.2 us over the corners and both temperatures, worst at ss_cold and 125 C
 (ramp, extracted core). With the rail first and VDD and IBIAS arriving about 20 us later, the
 modes bench times two start-ups, VDD arriving at zero current and the step to 0.44 A after 0.2 A
-reversed. The worse of the two takes 26.9 to 55.1 us over the corners, worst at ff_hot after the
+reversed. The worse of the two takes 28.5 to 56.4 us over the corners, worst at ff_hot after the
 reversed current (modes, extracted core). Bring up VDD and IBIAS with or before the rail if you
 need the 25 us start-up. In either order every 01v8 device stays within 1.98 V.
 
@@ -417,13 +502,23 @@ need the 25 us start-up. In either order every 01v8 device stays within 1.98 V.
 
 These items stand open in signoff/pending, and no release is cut while one does.
 
-- Start-up with VDD after the rail takes 55.4 us against 25 us (ff_hot, modes, extracted core).
+- Start-up with VDD after the rail takes 56.4 us against 25 us (ff_hot, modes, extracted core).
   After a reversed current the loop's drive on D3 is about 25 nA on about 6 pF. Three attempts
   (kick 5:1, floor sinks under I2 and I3, kick 4:1) are recorded in Design failures. A bias that
   speeds the loop either raises the zero-current output one to one or needs a cancelling current
   whose mismatch tilts the gain.
-- The peak-to-peak output at zero current is 38.0 mV against 11 mV (ff_hot, modes, extracted
+- The peak-to-peak output at zero current is 41.5 mV against 11 mV (ff_hot, modes, extracted
   core), from the same mechanism and with the same three attempts.
+- OUT ripple for 100 mV p-p on the rail is 13.7 mV p-p at 100 kHz (ff_hot) and 5.96 mV p-p at
+  1 MHz (ss_cold) against 5 mV, and the mean shift at 1 MHz is 0.106 mV against 0.1 mV (ripple,
+  extracted core). Three attempts are recorded in Design failures, and the run points to cascodes
+  under HP1 and HP4 (Supply rejection).
+- OUT ripple for 100 mV p-p on VDD at 1 MHz is 13.6 mV p-p against 5 mV at ss_cold (2.9 and 3.3 mV
+  at tt and ff_hot), where the output mirror's cascode has no room. Three attempts are recorded in
+  Design failures.
+- The buffer's open-loop gain is 70.2 dB against its 80 dB budget (ff_hot, 125 C, buffer_ac,
+  schematic), the price of its 3 MHz closed-loop pole. Three attempts are recorded in Design
+  failures.
 - The planted fault that moves HP3's source to Va in the sense_core schematic is a listed miss in
   `signoff run signoff/railsense.toml`. The channel simulates the drawn core's extraction, so a
   slip in the schematic never reaches it. LVS catches it in `signoff run signoff/sense.toml`.
@@ -443,7 +538,7 @@ These items stand open in signoff/pending, and no release is cut while one does.
   layers as obstructions that remove the devices under them from the extraction. The metal fill
   blocks (met1 to met4) cover the offset pair, the mirror row, the cascode pair, HP1/HP4 and the
   array. Ask for diffusion and poly fill to be kept off these areas when the chip is filled.
-- The offset stretch row (2 mV) is missed at 2.82 mV. It gates nothing, and a chopped sense stage
+- The offset stretch row (2 mV) is missed at 2.84 mV. It gates nothing, and a chopped sense stage
   would be needed.
 
 The output mirror, bias and buffer are not drawn, so every channel figure uses their schematics.
@@ -499,21 +594,21 @@ parabola, composes the three, and reduces the steps as follows.
 
 | parameter | meaning | from | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain x 25 mOhm | slope at 1.1 A, V/A | the three blocks' slopes at 1.1 A | 0.49978 | 0.49805 | 0.49966 |
-| vos | offset at the shunt, mV | the three blocks' values at 1.1 A, referred to the shunt | 0.030 | 0.106 | 0.002 |
-| bow | departure from the line at 1.32 A, mV at OUT | the three blocks' curvatures | -0.169 | +0.664 | -0.441 |
+| gain x 25 mOhm | slope at 1.1 A, V/A | the three blocks' slopes at 1.1 A | 0.49968 | 0.49796 | 0.49993 |
+| vos | offset at the shunt, mV | the three blocks' values at 1.1 A, referred to the shunt | 0.018 | 0.095 | -0.040 |
+| bow | departure from the line at 1.32 A, mV at OUT | the three blocks' curvatures | -0.146 | +0.659 | -0.176 |
 | kline | output per rail volt, mV/V | sense I4 at 4.5 and 9 V | 0.254 | 0.230 | 0.287 |
-| fsense, nsense | sense loop pole at 1.1 A, kHz, and its exponent | the 10 % steps of I4 | 82.9, 0.95 | 104.3, 0.97 | 223.9, 1.16 |
-| fmirror, nmirror | output mirror pole, kHz, and its exponent | the 10 % steps of VLOAD | 298.6, 0.13 | 382.4, 0.10 | 225.2, 0.19 |
-| fbuffer | buffer closed-loop pole, kHz | -3 dB point of the AC run | 896 | 885 | 916 |
+| fsense, nsense | sense loop pole at 1.1 A, kHz, and its exponent | the 10 % steps of I4 | 82.7, 0.96 | 104.0, 0.97 | 223.5, 1.16 |
+| fmirror, nmirror | output mirror pole, kHz, and its exponent | the 10 % steps of VLOAD | 300.2, 0.14 | 386.0, 0.11 | 226.1, 0.20 |
+| fbuffer | buffer closed-loop pole, kHz | -3 dB point of the AC run | 4119 | 3613 | 4586 |
 
-The tt, ss_cold and ff_hot values are from one `signoff sim signoff/railsense.toml model`, the core
-extracted as one cell. In the same run the bench simulates the transistor channel and the model
+The tt, ss_cold and ff_hot values are from the model bench of one `signoff run
+signoff/railsense.toml`, the core extracted as one cell. In the same run the bench simulates the transistor channel and the model
 side by side on the transfer bench's nine currents, at 1.0, 1.1 and 1.2 A, and with the rail
-stepped from 4.5 to 9 V at 1.1 A. The model's slope at 1.1 A is within -0.030 % (tt), +0.011 %
-(ss_cold) and -0.098 % (ff_hot) of the channel's (row model_gain, limit 0.5 %), its output at
-1.1 A within 0.033 mV (model_out, 1 mV), its line change within 0.0013 mV (model_line, 1 mV) and
-its departure from its own endpoint line within 0.029 % FS of the channel's (model_bow, 0.05 %
+stepped from 4.5 to 9 V at 1.1 A. The model's slope at 1.1 A is within -0.026 % (tt), +0.013 %
+(ss_cold) and -0.049 % (ff_hot) of the channel's (row model_gain, limit 0.5 %), its output at
+1.1 A within 0.034 mV (model_out, 1 mV), its line change within 0.0014 mV (model_line, 1 mV) and
+its departure from its own endpoint line within 0.022 % FS of the channel's (model_bow, 0.05 %
 FS). The planted fault mirror_mpi_wide (the output mirror's PMOS input unit drawn w=13 instead of
 12) moves the fitted gain far outside +-2 % and is caught by model_own_gain, which shows that the
 parameters come from the circuit.

@@ -366,3 +366,89 @@ strips, heads and gate contact (layout/cover.py), and the rows offset_pair_cover
 hp_cover and rarray_cover hold each set's largest difference to 1 %: 0.18, 0.13, 0.63 and 0.15 %
 (0.18, 3.62, 0.63 and 0.15 % before). The clamp's old Va riser over XHP2b is kept as the planted
 fault clamp_riser_over_hp2, which offset_pair_cover catches at 2.68 %.
+
+### The ADC's sample read 29.6 mV high at 2.2 A (adc_kick, tt, extracted core)
+A 2 pF sampling capacitor switched onto OUT from 0 V through 200 Ohm for 500 ns read +1.2, +6.2 and
++29.6 mV off at 0.44, 1.1 and 2.2 A, and from 1.8 V +0.5, +0.6 and -0.4 mV. Cause: the buffer's
+closed-loop pole was 0.9 MHz, and its class-A output sourced only MP6's 25 uA into the recharge.
+Fix: an 8 uA tail, a 0.68 pF Miller cap and MP6 at about 60 uA, which put the closed-loop pole at
+2.7..5.9 MHz (buffer_ac, schematic). The sample is now within 0.044 mV at every corner, current
+and start (signoff run).
+
+### The faster buffer's first cut overshot the ADC's kick and left a slow tail (scratch runs, buffer alone, tt, schematic)
+With the tail at 8 uA and Cc at 0.6 pF, the sample read +239 mV 100 ns into the window and -7 mV at
+its end. The first stage winds the Miller node down while OUT is low, and it must be pulled back
+up after OUT has passed its target, so MP6 overshoots; the -7 mV was a tail of several
+microseconds from the divider (1.26 MOhm a side), whose C_F no longer matched FB's capacitance.
+Fix: MP6 at 60 uA shortens the wind-up (+100 mV at 100 ns), and a divider of 50 kOhm a side
+settles its C_F mismatch in tens of ns (-0.006 mV at 500 ns).
+
+### The first faster buffer lost its input range at ff_hot (signoff run, extracted core)
+To cut VDD ripple, the first cut moved the pair's n-well from VDD to its source and took lvt NMOS
+for the mirror and MN6 to win back headroom. At ff_hot the pair still left saturation near
+INP = 0.11 V (OUT 0.2284 V for 0.2200 V), and the open-loop gain fell to 61..64 dB. model_gain read
+-0.92 % against 0.5 %, model_bow 0.142 % FS against 0.05 %, the output at zero current 60.4 mV
+against 50 mV, and gain_spread failed. Cause: with the body at the source the pair lost about 0.2 V
+of VSG, which the lvt mirror did not give back. Fix: the pair's n-well is at VDD again, and the
+ripple it couples into both gates is made common mode by giving FB the source impedance of INP
+(R_F || R_G = 25 kOhm = R_L). The rows above are met again (signoff run).
+
+### VDD ripple reached OUT through the buffer pair's n-well (psrr_ac, tt, extracted core)
+100 mV p-p on VDD gave 12 mV p-p at OUT at 100 kHz and 42 mV p-p at 1 MHz. An AC run with each of
+the buffer's VDD terminals driven alone showed the pair's n-well as the path: VDD reaches both gates
+through the gate-to-well capacitance, and FB's divider (630 kOhm) held its share far less than
+INP's 25 kOhm source. Fix: the divider's impedance matched to R_L, as above. In a scratch AC run of
+the buffer alone its share is now 0.00016 V/V at 100 kHz and 0.0064 V/V at 1 MHz (tt). The old divider is kept as the planted fault
+buffer_divider_old_units, which ripple_vdd_100k catches at 12.3 mV p-p.
+
+### OUT went 4.5 mV below VSS at power-up (modes, ff_hot, extracted core)
+With MP6 at W = 200 um, lv_vds_modes read 1.9845 V against 1.98 V. Cause: until IBIAS arrives MN6
+is off and OUT floats on the divider; VBP's fall as IBIAS arrives coupled into OUT through MP6's
+gate overlap. A 2 pF cap from VBP to VDD slowed the fall and gave 1.9819 V, 6 pF gave 1.9807 V, and
+both raised the peak-to-peak output at zero current from 41.5 to 52 and 76 mV, so they were
+taken out. Fix: two diode-connected PMOS in series from VDD to OUT keep it up while the bias is
+absent; lv_vds_modes is 1.9771 V (signoff run), and each keeper device sees about half of VDD.
+
+### Shielding D3 from the drain buses moved the rail's coupling, not removed it (AC, extracted core)
+The dp1 and dp4 metal2 buses cross the HP1/HP4 gates with 60 fF to D3, and the loop turns a current
+into D3 into output ripple. A metal1 shield at Va over all the gates cut that to 20 fF but raised
+dp4-to-Va to 137 fF, where the rail's ripple reaches I4 directly: 100 kHz improved (0.064 to
+0.046 V/V, tt, 0.44 A) and 1 MHz got worse (0.019 to 0.033 V/V). The first shield was also one
+wide plate, which made the va strips wide metal and failed met1.3b beside the gate buses. Fix: the
+shield lies under the dp1 bus only, as two fingers under 3 um: d3-to-dp1 is 12 fF (28 before), and
+the AC figure is 0.056 V/V at 100 kHz and 0.019 at 1 MHz (tt, 0.44 A, with a one-plate shield under
+the dp1 bus, whose coupling the two fingers match within 0.4 fF). sense and core pass DRC
+and LVS (sense run, core run).
+
+### Rail ripple at OUT, 13.7 mV p-p at 100 kHz (ripple, ff_hot, 2.2 A, extracted core)
+Attempts, each an AC run of the extracted core at ff_hot and 2.2 A (0.151 V/V at 100 kHz before):
+1. The dp1 shield above: 0.138 V/V.
+2. HN2 and HN3 at L = 2 and 4 um, against impact ionisation at their 6 V drains: no change.
+3. The Va well's stand-in diode without its capacitance, and the bias block fed from a quiet rail:
+   no change (0.119 against 0.116 V/V with the extraction's capacitances removed).
+Cause, from further runs: every extracted and junction capacitance removed still left 0.116 V/V,
+while the Va-RSN error was small, so the ripple rides on I4. HN1 and HN4 run in triode (47 mV), so
+HP1 and HP4 take the whole rail drop (8 V at ff_hot); the ripple modulates their drain current
+through their output conductance and drain-to-well capacitance, and the loop corrects I1 and I4
+together only within its bandwidth. With their drains held 1 V below Va by ideal cascodes the
+figure fell to 0.018 V/V. The fix is PMOS cascodes under HP1 and HP4 with a bias from RSP, a change
+to the architecture that needs its review. The row stays pending with 5.4..13.7 mV (signoff run).
+The architecture's hand estimate, 2 R_L C_Va dV/dt, is not the path here: 50 fF more on Va moved
+the figure by under 1 %.
+
+### VDD ripple at OUT, 13.6 mV p-p at 1 MHz (ripple, ss_cold, 2.2 A, extracted core)
+Attempts:
+1. X1's hold cap to VDD, the cascodes and MNC in two fingers, 75 fF on P2 (AC probe, VLOAD per volt
+   at ss_cold, 2.2 A, 1 MHz: 0.132 to 0.088).
+2. VCASP held to VDD by 1.8 pF (0.088 to 0.077; at tt 2.2 A 0.032 to 0.017).
+3. The PMOS units at W/L 6 for room at ss_cold: it moved the ff_hot output at 0.44 A by +1.8 %,
+   because MPCI then had only 0.07 V, and was not kept.
+Cause: at ss, -40 C and 1.62 V the cascode MNC has 5..62 mV across it at the top currents, MPCN
+has 0.03..0.09 V, so VCASN_LV and X1 follow VDD, and MNO's output conductance carries the ripple
+nine times into VLOAD. The row stays pending with 2.9..13.6 mV (signoff run); tt and ff_hot meet it.
+
+### The buffer's open-loop gain is 70 dB against its 80 dB budget (buffer_ac, ff_hot, 125 C, schematic)
+Attempts on the first faster buffer (61..64 dB): MN6 at L = 2 (+1.3 dB, phase margin 59 deg), the
+mirror at L = 3 (+3.3 dB, 58 deg), MP6 at L = 3 (no change). The final buffer, with its pair's well
+back at VDD, reaches 70.2..75.0 dB. Cause: the short mirror and MN6 that keep the mirror pole near
+15 MHz and the closed-loop pole near 3 MHz. The cost is 0.05..0.06 % of gain; the row stays pending.

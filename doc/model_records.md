@@ -17,14 +17,14 @@ sign-off figures are in the datasheet.
 
 | figure | unit | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain error, endpoints 0.44 and 2.2 A | % | +-2 % | -0.0292 | -0.4689 | -0.0218 |
-| nonlinearity, 0.44..2.2 A | % FS | 0.5 % FS | 0.01547 | 0.0603 | 0.04017 |
-| channel's nonlinearity, nine currents 0.44..2.2 A | % FS | 0.5 % FS | 0.01538 | 0.06252 | 0.03276 |
-| worst error, 0.44..2.2 A | % FS | 3.0 % FS | 0.05412 | 0.2945 | 0.03717 |
-| worst error, 0..2.5 A | % FS | none | 0.5939 | 0.4072 | 1.702 |
-| output at 0 A | mV | none | 6.533 | 3.697 | 18.72 |
-| output at 2.5 A | V | none | 1.25 | 1.246 | 1.25 |
-| line change 4.5 -> 9 V at 1.1 A | mV | 11 mV | 1.145 | 1.035 | 1.291 |
-| channel's line change 4.5 -> 9 V at 1.1 A | mV | 11 mV | 1.145 | 1.033 | 1.292 |
-| settling 0.44 -> 2.2 A, 1 % | us | 10 us | 6.05 | 4.95 | 4.15 |
-| settling 2.2 -> 0.44 A, 1 % | us | 20 us (project row) | 20.93 (missed) | 16.67 | 9.59 |
+| gain error, endpoints 0.44 and 2.2 A | % | +-2 % | -0.04854 | -0.4838 | 0.005204 |
+| nonlinearity, 0.44..2.2 A | % FS | 0.5 % FS | 0.01336 | 0.05986 | 0.01611 |
+| channel's nonlinearity, nine currents 0.44..2.2 A | % FS | 0.5 % FS | 0.01337 | 0.06197 | 0.00987 |
+| worst error, 0.44..2.2 A | % FS | 3.0 % FS | 0.0266 | 0.3291 | 0.08086 |
+| worst error, 0..2.5 A | % FS | none | 0.888 | 0.4683 | 2.248 |
+| output at 0 A | mV | none | 9.768 | 5.151 | 24.72 |
+| output at 2.5 A | V | none | 1.25 | 1.245 | 1.249 |
+| line change 4.5 -> 9 V at 1.1 A | mV | 11 mV | 1.145 | 1.035 | 1.292 |
+| channel's line change 4.5 -> 9 V at 1.1 A | mV | 11 mV | 1.145 | 1.033 | 1.293 |
+| settling 0.44 -> 2.2 A, 1 % | us | 10 us | 5.91 | 4.79 | 3.95 |
+| settling 2.2 -> 0.44 A, 1 % | us | 20 us (project row) | 20.91 (missed) | 16.63 | 9.49 |
