@@ -362,9 +362,10 @@ review. No port, bias line or block was added.
        13.7 mV p-p at 100 kHz (ff_hot, 2.2 A). D3's coupling to the dp1 and dp4 buses (60 fF)
        added to it.
      - Fails the supply rows
-     - D3 shielded from the dp1 bus. Cascodes under HP1 and HP4 with a bias from RSP, which an AC
-       run with ideal cascodes shows worth 7.7 times, change the architecture and need their
-       review first.
+     - D3 shielded from the dp1 bus. Ideal cascodes under HP1 and HP4 cut the figure 7.7 times in
+       an AC run, but real HV PMOS cascodes only 1.5 times at ff_hot, where their own impact
+       ionisation at 7 V carries the ripple; the drop would have to be split over two devices, a
+       change to the architecture that needs its review first.
      - Open: ripple_rail_100k, ripple_rail_1m and shift_rail_1m pending with three attempts.
    * - DR31
      - With MP6 2.5 times wider, VBP's fall as IBIAS arrives couples through its gate overlap into

@@ -109,8 +109,8 @@ faults caught). signoff/railsense.toml reads SIGNOFF OPEN, and these items are o
 - start-up with VDD after the rail, 56.4 us against 25 us
 - the peak-to-peak output at zero current, 41.5 mV against 11 mV
 - OUT ripple for 100 mV p-p on the rail, 13.7 mV p-p at 100 kHz and 5.96 mV at 1 MHz against 5 mV,
-  and its mean shift at 1 MHz, 0.106 mV against 0.1 mV; the run points to cascodes under HP1 and
-  HP4, a change to the architecture
+  and its mean shift at 1 MHz, 0.106 mV against 0.1 mV; the runs point to splitting the rail drop
+  of HP1 and HP4 over two devices, a change to the architecture
 - OUT ripple for 100 mV p-p on VDD at 1 MHz at ss_cold, 13.6 mV p-p against 5 mV, where the output
   mirror's cascode has no room
 - the buffer's open-loop gain, 70.2 dB against its 80 dB budget

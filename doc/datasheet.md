@@ -458,9 +458,10 @@ The row limit is 5 mV p-p. On VDD the figures at tt and ff_hot are 0.94..1.15 mV
 the top currents, its bias follows VDD, and VLOAD carries the ripple (13.6 mV at 1 MHz). On the rail
 the ripple rides on HP1 and HP4, which take the whole rail drop: the ripple modulates their drain
 current, and above the loop's bandwidth I4 carries it to the output (13.7 mV at 100 kHz, ff_hot,
-2.2 A). Cascodes under HP1 and HP4 would hold their drains to the rail. A scratch AC run of the
-extracted core with their drains held by ideal cascodes read 7.7 times less at that corner (not a
-committed bench), and this is the next change to the sense stage. The mean output moves by at most 0.106 mV, so an averaging ADC sees noise more than
+2.2 A). Cascodes under HP1 and HP4 would hold their drains to the rail. In scratch AC runs of the
+extracted core (not committed benches), ideal cascodes read 7.7 times less at that corner, but HV
+PMOS cascodes only 1.5 times, because at 9 V and 125 C their own impact ionisation carries the
+ripple; the drop would have to be split over two devices. The mean output moves by at most 0.106 mV, so an averaging ADC sees noise more than
 error. Filter the supplies at the IP if your rail carries more than the figures here allow.
 
 ![Supply rejection](plot_supply_rejection.png)
@@ -511,8 +512,8 @@ These items stand open in signoff/pending, and no release is cut while one does.
   core), from the same mechanism and with the same three attempts.
 - OUT ripple for 100 mV p-p on the rail is 13.7 mV p-p at 100 kHz (ff_hot) and 5.96 mV p-p at
   1 MHz (ss_cold) against 5 mV, and the mean shift at 1 MHz is 0.106 mV against 0.1 mV (ripple,
-  extracted core). Three attempts are recorded in Design failures, and the run points to cascodes
-  under HP1 and HP4 (Supply rejection).
+  extracted core). Three attempts are recorded in Design failures, and the runs point to splitting
+  the rail drop of HP1 and HP4 over two devices (Supply rejection).
 - OUT ripple for 100 mV p-p on VDD at 1 MHz is 13.6 mV p-p against 5 mV at ss_cold (2.9 and 3.3 mV
   at tt and ff_hot), where the output mirror's cascode has no room. Three attempts are recorded in
   Design failures.

@@ -431,8 +431,13 @@ while the Va-RSN error was small, so the ripple rides on I4. HN1 and HN4 run in 
 HP1 and HP4 take the whole rail drop (8 V at ff_hot); the ripple modulates their drain current
 through their output conductance and drain-to-well capacitance, and the loop corrects I1 and I4
 together only within its bandwidth. With their drains held 1 V below Va by ideal cascodes the
-figure fell to 0.018 V/V. The fix is PMOS cascodes under HP1 and HP4 with a bias from RSP, a change
-to the architecture that needs its review. The row stays pending with 5.4..13.7 mV (signoff run).
+figure fell to 0.018 V/V. Real pfet_g5v0d10v5 cascodes under HP1 and HP4, in their well at Va with
+their gates on a replica of HP1 and the cascode from RSP (scratch AC runs, not in the design), gave
+0.094 V/V at w = 21, l = 2 and 0.13..0.30 V/V at l = 1, 4, 8 and 10, against 0.138 without them,
+while tt and ss_cold improved 2 to 5 times (tt, 2.2 A: 0.061 to 0.020). At ff_hot the cascode takes
+7 V in its turn, and its own impact-ionisation current, which grows steeply with that voltage,
+carries the ripple. Splitting the drop over two devices is the next step, a change to the
+architecture that needs its review. The row stays pending with 5.4..13.7 mV (signoff run).
 The architecture's hand estimate, 2 R_L C_Va dV/dt, is not the path here: 50 fF more on Va moved
 the figure by under 1 %.
 
