@@ -39,6 +39,21 @@ def figure_problems(figures, expected, required, tolerance):
     return found
 
 
+def failure_problems(code, lines, err, script_name, progress=False):
+    """What is wrong with a run that had to fail: exit 0, a figure printed, or a reason on stderr that is
+    not one line of the script's own; with progress, the script's progress lines may come before it"""
+    found = []
+    if code == 0:
+        found.append("exit 0 where a failure was due")
+    if lines:
+        found.append(f"printed {lines!r} where no figure was due")
+    reasons = err.strip().splitlines()
+    own = all(line.startswith(f"{script_name}: ") for line in reasons)
+    if not reasons or not own or (not progress and len(reasons) != 1):
+        found.append(f"reason is not one line of the script's own: {err!r}")
+    return found
+
+
 def problems_by_case(problems, script, cases, scratch):
     """problems(script, case, scratch) of every case, run side by side: {case: [...]}"""
     with ThreadPoolExecutor(min(6, os.cpu_count() or 1)) as pool:

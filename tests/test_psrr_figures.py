@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from planted import figure_problems, planted_copy, printed_figures, problems_by_case
+from planted import failure_problems, figure_problems, planted_copy, printed_figures, problems_by_case
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "psrr_figures.py"
@@ -68,14 +68,7 @@ def problems(script, case, scratch):
     lines = [line for line in out.splitlines() if line.strip()]
     expected = KNOWN[case]
     if expected is None:
-        found = []
-        if code == 0:
-            found.append("exit 0 where a failure was due")
-        if lines:
-            found.append(f"printed {lines!r} where no figure was due")
-        if not err.startswith("psrr_figures: ") or len(err.splitlines()) != 1:
-            found.append(f"reason is not one line of the script's own: {err!r}")
-        return found
+        return failure_problems(code, lines, err, "psrr_figures")
     if code != 0:
         return [f"exit {code}: {err.strip()}"]
     figures, stray = printed_figures(lines)

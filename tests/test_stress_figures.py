@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from planted import figure_problems, planted_copy, printed_figures, problems_by_case
+from planted import failure_problems, figure_problems, planted_copy, printed_figures, problems_by_case
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "stress_figures.py"
@@ -74,16 +74,8 @@ def problems(script, case, scratch):
     lines = [line for line in out.splitlines() if line.strip()]
     expected = KNOWN[case][1]
     if expected is None:
-        found = []
-        if code == 0:
-            found.append("exit 0 where a failure was due")
-        if lines:
-            found.append(f"printed {lines!r} where no figure was due")
         # Progress lines come first, so only the last line is the reason
-        stray = [line for line in err.splitlines() if not line.startswith("stress_figures: ")]
-        if stray or not err.strip():
-            found.append(f"reason is not one line of the script's own: {err!r}")
-        return found
+        return failure_problems(code, lines, err, "stress_figures", progress=True)
     if code != 0:
         return [f"exit {code}: {err.strip()}"]
     figures, stray = printed_figures(lines, comments=True)

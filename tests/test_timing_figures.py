@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from planted import planted_copy
+from planted import failure_problems, planted_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "timing_figures.py"
@@ -90,14 +90,7 @@ def problems(script, case):
                        capture_output=True, text=True, timeout=60)
     lines = [line for line in r.stdout.splitlines() if line.strip()]
     if expected is None:
-        found = []
-        if r.returncode == 0:
-            found.append("exit 0 where a failure was due")
-        if lines:
-            found.append(f"printed {lines!r} where no figure was due")
-        if len(r.stderr.strip().splitlines()) != 1:
-            found.append(f"reason is not one line: {r.stderr!r}")
-        return found
+        return failure_problems(r.returncode, lines, r.stderr, "timing_figures")
     if r.returncode != 0:
         return [f"exit {r.returncode}: {r.stderr.strip()}"]
     figures = {}
