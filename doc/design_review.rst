@@ -373,3 +373,8 @@ review. No port, bias line or block was added.
      - Exceeds a 01v8 rating
      - Two diode-connected PMOS in series keep OUT up while the bias is absent.
      - Closed: lv_vds_modes 1.9771 V (signoff run).
+   * - DR32
+     - VDD dropping and returning in 1 or 2 us while the rail stays up takes MPSUb past 1.98 V.
+     - Exceeds a 01v8 rating
+     - None; the datasheet states it.
+     - Open: no bench brings VDD back.
