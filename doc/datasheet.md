@@ -498,8 +498,9 @@ modes bench times two start-ups, VDD arriving at zero current and the step to 0.
 reversed. The worse of the two takes 28.5 to 56.4 us over the corners, worst at ff_hot after the
 reversed current (modes, extracted core). Bring up VDD and IBIAS with or before the rail if you
 need the 25 us start-up. On a first power-up, in either order, every 01v8 device stays within
-1.98 V. When VDD drops and returns in 1 or 2 us while the rail stays up, the start-up feed's lower
-device (MPSUb) goes past 1.98 V.
+1.98 V (ramp and modes, extracted core). When VDD drops and returns in 1 or 2 us while the rail
+stays up, the start-up feed's lower device (MPSUb) goes past 1.98 V (a scratch run with the core
+extracted; no committed bench brings VDD back).
 
 ## What is not met
 
